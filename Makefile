@@ -1,0 +1,56 @@
+# alyssum-ramp build targets
+
+TCLSH ?= tclsh
+NGSPICE ?= ngspice
+SIGNOFF ?= signoff
+CORNER ?= tt
+PIXEL ?= 0.970
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/column_controller_cosim.so
+COSIM_SOURCES := rtl/column_controller_cosim.v rtl/column_controller.sv
+OXIDE_PROBES := build/column_oxide.inc build/sampler_oxide.inc
+BLOCKS := $(wildcard analog/*.spice)
+
+.PHONY: all cosim probes convert test test-measure signoff clean
+
+all: cosim probes
+
+cosim: $(COSIM_LIB)
+
+probes: $(OXIDE_PROBES)
+
+# vlnggen names the library after the first .v file and refuses to run next
+# to a stale inputs.h, so it runs in a fresh build folder.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -Wall --top-module column_controller_cosim \
+		$(addprefix ../../,$(COSIM_SOURCES))
+	test -f $(COSIM_LIB)
+
+build/column_oxide.inc: scripts/oxide_probes.tcl benches/column_fixture.inc $(BLOCKS)
+	mkdir -p build
+	$(TCLSH) scripts/oxide_probes.tcl $@ benches/column_fixture.inc xcol $(BLOCKS)
+
+# The sampler deck keeps every node, so its probes add no .save lines
+build/sampler_oxide.inc: scripts/oxide_probes.tcl benches/sampler.sp $(BLOCKS)
+	mkdir -p build
+	$(TCLSH) scripts/oxide_probes.tcl --no-save $@ benches/sampler.sp xsampler $(BLOCKS)
+
+# Convert one reset and one signal level on the transistor column
+convert: all
+	$(SIGNOFF) sim signoff/column.toml convert --corner $(CORNER) --at signal=$(PIXEL)
+
+test-measure:
+	$(TCLSH) tests/measure/all.tcl
+
+# Print the open items even when the sign-off fails
+signoff: all
+	status=0; $(SIGNOFF) run signoff/column.toml || status=$$?; \
+	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
+
+test: all test-measure signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,155 @@
+# alyssum-ramp
+
+alyssum-ramp is a 10-bit two-step single-slope column ADC for CMOS image-sensor readout on
+IHP SG13G2. Each column converts the pixel's reset level and its signal level, each in 96
+cycles of a 40 MHz clock, and subtracts the two codes (digital CDS). A 5-bit coarse staircase
+of 32 mV steps is held on a 200 fF capacitor at the first step above the pixel, and a 6-bit
+fine ramp of 0.98 mV a cycle then resolves the residue. The comparator has four inputs: the
+pixel and the held coarse level drive one PMOS pair, the fine ramp and VREF drive a second
+pair, and the two pairs sum their currents into one mirror load. No holding capacitor sits in
+series with the fine ramp, so the fine slope is not divided down. A 6-bit current DAC trims
+the fine pair's tail over 0.75 to 1.25 of nominal, so that 32 fine codes can be made to span
+exactly one coarse step. Full scale is 1.0 V, from 0.50 to 1.50 V at the pixel.
+
+The analog blocks are thick-oxide (sg13_hv) devices on VDDA, 3.0 to 3.6 V. The controller
+is logic on VDDL, 1.08 to 1.32 V. The junction range is -40 to 85 C.
+
+```
+ pix (2 kOhm) ------------------------------+
+ ramp_coarse (1 kOhm) -- sampler --+ hold    |
+                          200 fF   |         v
+ ramp_fine (1 kOhm) -------------->  four-input comparator -- CS stage -- down-shifter -- comp
+ vref ----------------------------->    coarse pair + fine pair                          |
+ iref --> bias (5-bit trim) -------> tails      ^                                        v
+ trim[5:0] --> trim DAC ---------------> fine tail                          controller (VDDL)
+ hold_l --> sampler (stacked up-shifter) <----------------------- hold_l, code, cds, valid
+```
+
+## Results
+
+Every figure below comes from the schematic (hand-written SPICE of kit devices, with
+junction areas and estimated wire loads) unless it says otherwise. No block is laid out
+yet, so no figure comes from an extracted layout, and the real-number model does not exist
+yet. The trim code on every transistor bench is the mid code, 32, because the calibration
+search does not exist yet. The figures come from the run named in the last column.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts that are not built, are listed with their reasons in
+`signoff/pending`, which every CI run prints.
+
+## Getting started
+
+The project needs these tools on the PATH: ngspice 45 with its XSPICE code models and the
+`vlnggen` script, Verilator, tclsh 8.6 with tcllib, GNU make, and `signoff`, the sign-off
+command that judges every bench against the specification's limits. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the pending list. The IHP SG13G2 kit must be in `$PDK_ROOT/ihp-sg13g2`.
+
+Convert a pixel level on the transistor column at the typical corner and print its codes:
+
+```
+make convert PIXEL=0.8
+```
+
+It converts a reset level of 1.470 V and then the signal level `PIXEL` (0.970 V if you leave
+it out), with the controller co-simulated in ngspice, and prints the two codes and the CDS
+code.
+
+Run all the tests (the measurement code's own tests and the whole sign-off at every corner):
+
+```
+make test
+```
+
+`.ci/run` installs the packages it needs and calls `make test`. RUN_TIME
+
+## How it works
+
+### Conversion
+
+The bench staircase steps to V(k) = 0.53 V + k x 32 mV on each rising clock edge. The
+sampler tracks it, and the controller samples the comparator on each falling edge. At the
+first falling edge that shows the tracked level above the pixel, the controller latches k
+and opens the sampler, so V(k) stays on the hold capacitor. A decision that comes one step
+late holds and latches k + 1, and the overlap of the fine range absorbs it. In the fine phase
+the fine ramp starts at VREF + 8 mV and falls 0.98 mV a cycle, and the controller latches
+the fine count F at the first falling edge that shows the comparator tripped. The code is
+
+    D = 32 k - F + 40, clipped to 0 .. 1023
+
+and the CDS output is D(reset) - D(signal). The constant puts 0.50 V near code 0.
+
+### Blocks
+
+| Block | File | Function |
+|---|---|---|
+| comparator | `analog/comparator.spice` | two sg13_hv_pmos pairs, each in its own n-well tied to its common source, into one sg13_hv_nmos mirror |
+| cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on vmid and a 10 uA PMOS load |
+| trim_dac | `analog/trim_dac.spice` | 63 unit sinks in binary groups, switched in their source legs by VDDL logic, folded into the fine tail over a 15 uA fixed part |
+| sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, stacked level up-shifter from VDDL |
+| bias | `analog/bias.spice` | mirrors from the 5 uA bench reference, 5-bit trim, coarse tail, mid-rail bias vmid |
+| down_shifter | `analog/down_shifter.spice` | sg13_hv_nmos clamp into an sg13_lv inverter with keeper |
+| drive_buffer | `analog/drive_buffer.spice` | two sg13_lv inverters between each controller output and the analog blocks |
+| column | `analog/column.spice` | the top netlist, with the estimated wire loads of each block in a subcircuit of its own |
+| controller | `rtl/column_controller.sv` | conversion logic: counts, samples on the falling edge, forms the code and the CDS |
+
+### Controller ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 40 MHz clock, both edges used |
+| rst_n | input | 1 | asynchronous reset, active low |
+| start | input | 1 | starts a conversion at the rising edge that samples it |
+| sample_reset | input | 1 | taken with start: the conversion is of the reset level |
+| comp | input | 1 | comparator output from the down-shifter, 1 when the held or tracked level is above the pixel |
+| trim_in | input | 6 | trim code, passed to trim until the calibration search exists |
+| hold_l | output | 1 | 1 holds the coarse level, 0 tracks |
+| valid | output | 1 | high for one cycle after each conversion |
+| trim | output | 6 | trim code to the trim DAC |
+| code | output | 10 | code of the last conversion |
+| cds | output | 10 | reset code minus the last signal code, clipped to 0 .. 1023 |
+
+In the benches, Verilator co-simulates the controller inside ngspice through d_cosim
+(`rtl/column_controller_cosim.v` gives it one input vector and one output vector). Its
+outputs reach the analog blocks through the sg13_lv drive buffers, and the comparator
+reaches it from the down-shifter.
+
+### Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| column | `benches/column.sp` | digital CDS at 5%, 50% and 95% of full scale, each point one reset and four signal conversions a quarter LSB apart: `cds_error_lsb`, `midscale_lsb`, `power_uw` (VDDA over the whole run), `oxide_v` |
+| seam | `benches/seam.sp` | 16 conversions half an LSB apart across the decision between holding step 14 and step 15: `max_step_lsb`, `reversals` |
+| boundary | `benches/boundary.sp` | holds forced at k and k + 1 at steps 1, 14 and 29, error from interpolated trip times: `untrimmed_lsb` |
+| noise | `benches/noise.sp` | .noise on the comparator and CS stage at the trip point, referred to the input by the gain at 1 kHz: `input_uv` |
+| delay | `benches/delay.sp` | the fine ramp at 39.2 mV/us through 1 kOhm, from the static trip point to comp: `fine_ns` |
+| sampler | `benches/sampler.sp` | pedestal, its change over 0.5 to 1.5 V, on resistance and oxide stress of the sampler |
+| trim | `benches/trim.sp` | fine tail at every trim code |
+| convert | `benches/convert.sp` | one reset and one signal conversion, for `make convert` |
+
+Every bench feeds the column through the bench's source impedances with real edges: the
+pixel as a source follower with a 2 kOhm output, both ramps and VREF through 1 kOhm, and
+the 40 MHz clock with 200 ps edges. The noise figure is an estimate from .noise, because
+ngspice has no periodic noise analysis, and its devices are silent in a transient.
+
+The measurement code (`measure/`, `scripts/*_figures.tcl`) has its own tests in
+`tests/measure/`, on synthetic waveforms and codes with known answers.
+
+`oxide_v` is the largest of |Vgs|, |Vgd| and |Vgb| of every sg13_hv device in the column
+over the whole CDS run. The kit rates sg13_hv gate oxide at 3.3 V and its models do not flag
+a higher voltage, so the project holds this figure to 3.3 V in a row of its own, and the
+sampler's devices to 2.5 V. The probes are generated from the netlists by
+`scripts/oxide_probes.tcl` at build time.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one SPICE subcircuit a block, and the column top |
+| `rtl/` | the controller in SystemVerilog and its co-simulation wrapper |
+| `benches/` | ngspice decks, one a bench, and their shared fixtures |
+| `measure/`, `scripts/` | measurement code and post scripts in Tcl, and the probe generator |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | the measurement tests, and the planted faults in `tests/faults/` |
+| `doc/` | the design review findings and the design failures met |

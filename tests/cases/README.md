@@ -1,0 +1,7 @@
+# Test cases
+
+Run folders written by hand for the measurement tests, each with a known answer.
+
+| Case | Known answer |
+|---|---|
+| `boundary_half_lsb` | trips 17.0 and 49.5 cycles into the fine phase, so the span is 32.5 codes and `untrimmed_lsb` is +0.5 |
