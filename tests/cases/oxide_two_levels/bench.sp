@@ -1,0 +1,3 @@
+Oxide probe bench
+xtop supply input
++ output 0 outer

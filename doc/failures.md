@@ -81,3 +81,23 @@ step 14 within the 12.5 ns to the falling edge, so it held step 15, and the firs
 left a pedestal of -14.7 mV on the held level, which the fine conversion read as 14.7 codes.
 The late decision is expected and absorbed by the overlap. The sampler was reworked (see
 above), and the same conversion now gives a CDS code of 500 for an ideal 500.
+
+## Benches
+
+**Noise servo lost at slow_cold.** With the CS cascode in place, the noise bench's servo
+could no longer hold out2 at VDDL/3 at slow_cold and -40 C, and ended with out2 at 29 mV. The
+cascode on vmid leaves saturation below about 0.9 V there. The servo now holds out2 at 0.9 V,
+just above the down-shifter's switching level, where comp is settled low. At mid-rail the
+figure would read 52 to 68 uV, because the keeper then no longer loads out2 through the
+clamp; the figure at 0.9 V (130 to 200 uV) is the one that counts near a decision.
+
+**Cascode on VDDL tried and dropped.** A cascode gate on VDDL instead of vmid, four times
+wider to keep the CS device saturated at 1.08 V, did not lower the noise at 0.9 V and raised
+the fine delay at fast_hot and 85 C from 32 to 49 ns through its drain capacitance on out2.
+The cascode stays on vmid.
+
+**Seam window off the decision.** The first seam bench swept 16 levels a quarter LSB apart
+just below step 14 (0.976 to 0.980 V). The comparator needs 10 to 17 mV of overdrive to
+decide within the 12.5 ns to the falling edge, so every level there held step 15 and the
+sweep never crossed the decision. The bench now sweeps from 17.5 to 10 mV below step 14,
+half an LSB apart.
