@@ -12,7 +12,7 @@ xsampler vdda vss vddl ramp_coarse hold_l hold vmid sampler
 
 * decision path
 xcomparator vdda vss pix hold ramp_fine vref tail_coarse tail_fine out1 comparator
-xcs vdda vss out1 pbias vmid out2 cs_stage
+xcs vdda vss vddl out1 pbias out2 cs_stage
 xshift vdda vddl vss out2 comp pbias down_shifter
 
 * wire loads, one group a block

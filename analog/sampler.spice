@@ -39,11 +39,11 @@ xtrack_n track track_pre vss vss sg13_hv_nmos w=1u l=0.6u                    ; s
 * charge from the hold node alone, after the switch has opened.
 xdummy_n_delay_p dummy_n_mid hold_up drive_rail drive_rail sg13_hv_pmos w=0.6u l=0.5u      ; small stage, delay only
 xdummy_n_delay_n dummy_n_mid hold_up vss vss sg13_hv_nmos w=0.3u l=0.6u                    ; half the PMOS
-xdummy_n_drive_p dummy_n_gate dummy_n_mid drive_rail drive_rail sg13_hv_pmos w=1u l=0.5u   ; drives the 2.2u dummy NMOS
+xdummy_n_drive_p dummy_n_gate dummy_n_mid drive_rail drive_rail sg13_hv_pmos w=1u l=0.5u   ; drives the 2u dummy NMOS
 xdummy_n_drive_n dummy_n_gate dummy_n_mid vss vss sg13_hv_nmos w=0.5u l=0.6u               ; half the PMOS
 xdummy_p_delay_p dummy_p_mid track drive_rail drive_rail sg13_hv_pmos w=0.6u l=0.5u        ; small stage, delay only
 xdummy_p_delay_n dummy_p_mid track vss vss sg13_hv_nmos w=0.3u l=0.6u                      ; half the PMOS
-xdummy_p_drive_p dummy_p_gate dummy_p_mid drive_rail drive_rail sg13_hv_pmos w=1u l=0.5u   ; drives the 3.7u dummy PMOS
+xdummy_p_drive_p dummy_p_gate dummy_p_mid drive_rail drive_rail sg13_hv_pmos w=1u l=0.5u   ; drives the 4u dummy PMOS
 xdummy_p_drive_n dummy_p_gate dummy_p_mid vss vss sg13_hv_nmos w=0.5u l=0.6u               ; half the PMOS
 
 * Transmission gate. The PMOS well sits on vmid, above the 1.55 V top of the
@@ -51,15 +51,13 @@ xdummy_p_drive_n dummy_p_gate dummy_p_mid vss vss sg13_hv_nmos w=0.5u l=0.6u    
 xswitch_n ramp_coarse track hold vss sg13_hv_nmos w=4u l=0.6u      ; rated length, on resistance below 4 kOhm at slow_cold
 xswitch_p ramp_coarse hold_up hold vmid sg13_hv_pmos w=8u l=0.5u   ; rated length, twice the NMOS for its mobility
 
-* Dummies on the hold side, sized to the share of each switch channel that the
-* hold takes with the comparator gate on it. Half-size dummies left the
-* pedestal 0.2 to 0.3 mV apart between adjacent steps at both ends of the range.
-xdummy_n hold dummy_n_gate hold vss sg13_hv_nmos w=2.2u l=0.6u   ; 0.55 of the switch NMOS, flattest pedestal below 0.6 V
-xdummy_p hold dummy_p_gate hold vmid sg13_hv_pmos w=3.7u l=0.5u  ; 0.46 of the switch PMOS, the hold side takes less than half of its charge
+* half-size dummies on the hold side
+xdummy_n hold dummy_n_gate hold vss sg13_hv_nmos w=2u l=0.6u   ; half the switch NMOS, its hold-side share of the channel
+xdummy_p hold dummy_p_gate hold vmid sg13_hv_pmos w=4u l=0.5u  ; half the switch PMOS
 
-* Capacitors. The ramp side gets about the capacitance of the hold side, so the
-* switch channel splits its charge nearly evenly when it opens and the dummies
-* cancel it. Without it the hold side took about 70%.
+* Capacitors. The ramp side gets the same capacitance as the hold side, so the
+* switch channel splits its charge evenly when it opens and the half-size
+* dummies cancel it. Without it the hold side took about 70%.
 xwell_cap vmid vss cap_cmim w=18u l=18u             ; 0.5 pF holds vmid within 40 mV while the switch wells couple
 xramp_cap ramp_coarse vss cap_cmim w=12.9u l=12.9u  ; 250 fF, the hold capacitor plus the 50 fF comparator load
 xhold_cap hold vss cap_cmim w=11.5u l=11.5u         ; 200 fF at 1.5 fF/um2 plus the edge term

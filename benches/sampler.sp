@@ -81,7 +81,7 @@ xsampler vdda vss vddl ramp_coarse hold_l hold vmid sampler
 
 * comparator and second stage as the hold load
 xcomparator vdda vss pix hold ramp_fine vref tail_coarse tail_fine out1 comparator
-xcs vdda vss out1 pbias vmid out2 cs_stage
+xcs vdda vss vddl out1 pbias out2 cs_stage
 xshift vdda vddl vss out2 comp pbias down_shifter
 ccomp comp vss 5f
 

@@ -26,7 +26,7 @@ xtrim vdda vss vddl t0 t1 t2 t3 t4 t5 nbias pbias tail_fine trim_dac
 * comparator and second stage at balance, the fine tail through the ammeter
 vsense tail_fine comparator_tail 0
 xcomparator vdda vss pix hold fine vref tail_coarse comparator_tail out1 comparator
-xcs vdda vss out1 pbias vmid out2 cs_stage
+xcs vdda vss vddl out1 pbias out2 cs_stage
 vpix pix_source 0 1.0
 rpix pix_source pix 2k
 vhold hold_source 0 1.0

@@ -57,7 +57,33 @@ the drivers caused it. Plain complementary inputs and a 2 pF reservoir reduced i
 hold node with 50 fF, but in the column the hold node also drives the comparator's coarse
 device (about 100 fF). In the boundary bench the held level at the fine trip sat 0.5 mV
 below the staircase at step 1 and 3.0 mV below at step 30, and changed by 0.76 mV between
-steps 1 and 2.
+steps 1 and 2. The sampler bench now drives the real comparator and measures the pedestal at
+the comparator's trip. With that load the pedestal is 4.3 to 4.4 mV, its change over the
+window 0.16 to 0.19%, and its change over one step 0.36 to 2.1 LSB, so three of the
+sampler's rows are not met.
+
+**Dummies resized for the comparator load, and reverted.** Dummies of 0.55 and 0.46 of the
+switch instead of half (2.2u and 3.7u) brought the sampler bench's pedestal to 1.2 to 1.8 mV,
+but left its change at 0.15 to 0.20% and its step change at 0.25 to 2.1 LSB. In the column
+they made the boundary far worse: the untrimmed boundary error rose to +3.5 LSB at several
+seeds, and four of fifteen forced conversions at k + 1 no longer tripped within the fine
+range. The NMOS dummy is on while the switch holds, and its gate sits on the drive rail,
+which recovers over about a microsecond after each transition through its 1.6 uA divider,
+so its channel charge keeps moving the held level through the fine phase. The half-size
+dummies were restored. A stiffer drive rail is the next step, and the sampler bench should
+space its holds as a conversion does, because at one hold every 175 ns the rail droops from
+2.21 to 1.89 V.
+
+**Held level moved by the comparator's decision.** The seam bench shows codes that step
+back by 2 to 3 LSB where the decision changes from holding step 14 to holding step 15
+(0.966 V gives 467 and 0.9665 V gives 464 at tt). At 12 mV of overdrive the comparator
+decides just at the falling edge, so the switch opens while the coarse pair is still moving.
+The coarse pair's common source fell by 11 mV over the next 50 ns and pulled the held level
+down by 2.7 mV through the gate capacitance of the coarse device, which is about half the
+hold capacitor. In the late case the held level instead rose by 1.9 mV during the fine phase,
+the drift described above. Both effects are larger than the boundary budget. Not fixed yet:
+a smaller coarse device (with the noise it costs), a stiffer drive rail, and a hold that
+opens only after the comparator has settled are the candidates.
 
 ## Bias and trim DAC
 
