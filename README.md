@@ -85,7 +85,7 @@ and the CDS output is D(reset) - D(signal). The constant puts 0.50 V near code 0
 | Block | File | Function |
 |---|---|---|
 | comparator | `analog/comparator.spice` | two sg13_hv_pmos pairs, each in its own n-well tied to its common source, into one sg13_hv_nmos mirror |
-| cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on vmid and a 10 uA PMOS load |
+| cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on VDDL and a 10 uA PMOS load |
 | trim_dac | `analog/trim_dac.spice` | 63 unit sinks in binary groups, switched in their source legs by VDDL logic, folded into the fine tail over a 15 uA fixed part |
 | sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, stacked level up-shifter from VDDL |
 | bias | `analog/bias.spice` | mirrors from the 5 uA bench reference, 5-bit trim, coarse tail, mid-rail bias vmid |

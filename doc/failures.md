@@ -24,8 +24,8 @@ diode now has eight times the clamp's W/L, which leaves the clamped level at VDD
 
 **3.24 V across the CS device at 3.3 V.** The column's oxide probe found the common-source
 NMOS with its gate near 0 V and its drain at VDDA, which at 3.6 V would exceed the 3.3 V
-rating. A cascode on vmid now keeps that drain below 1 V. The worst oxide voltage of the
-column at fast_hot fell to 2.74 V.
+rating. A cascode now keeps that drain below 0.5 V, and the worst oxide voltage of the
+column at fast_hot fell to 2.74 V with the cascode's gate on vmid.
 
 **Noise servo at a false operating point.** The noise bench's servo found points with the
 fine input at 1e8 V. Its output is now limited with tanh, its DC gain lowered, and the bench
@@ -117,10 +117,12 @@ just above the down-shifter's switching level, where comp is settled low. At mid
 figure would read 52 to 68 uV, because the keeper then no longer loads out2 through the
 clamp; the figure at 0.9 V (130 to 200 uV) is the one that counts near a decision.
 
-**Cascode on VDDL tried and dropped.** A cascode gate on VDDL instead of vmid, four times
-wider to keep the CS device saturated at 1.08 V, did not lower the noise at 0.9 V and raised
-the fine delay at fast_hot and 85 C from 32 to 49 ns through its drain capacitance on out2.
-The cascode stays on vmid.
+**Cascode gate moved from vmid to VDDL.** vmid also biases the sampler's switch wells, and
+with the cascode's gate on it, out2's full swing reached those wells through the cascode's
+gate-drain capacitance. The gate now sits on VDDL. A first cascode on VDDL, four times as
+wide as the CS device, raised the fine delay at fast_hot and 85 C from 32 to 49 ns through
+its drain capacitance on out2. At twice the width it is 36.6 ns, and the noise at 0.9 V is
+133 to 209 uV.
 
 **Seam window off the decision.** The first seam bench swept 16 levels a quarter LSB apart
 just below step 14 (0.976 to 0.980 V). The comparator needs 10 to 17 mV of overdrive to
