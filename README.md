@@ -31,9 +31,42 @@ Every figure below comes from the schematic (hand-written SPICE of kit devices, 
 junction areas and estimated wire loads) unless it says otherwise. No block is laid out
 yet, so no figure comes from an extracted layout, and the real-number model does not exist
 yet. The trim code on every transistor bench is the mid code, 32, because the calibration
-search does not exist yet. The figures come from the run named in the last column.
+search does not exist yet.
 
-RESULTS_TABLE
+All figures in this table come from one run of `.ci/run` (which runs `make test`, and with
+it `signoff run signoff/column.toml`) on a clean clone of commit `ee55f02`, on the
+schematic, on 2026-12-20. The worst value over the corners (tt, slow_cold, fast_hot) is given
+unless a row names one corner. "Own" rows are the project's own limits, not the
+specification's.
+
+| Row | Limit | Result | Corner of the worst value | Status |
+|---|---|---|---|---|
+| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 3.125 LSB | tt | met, at the mid trim code, before calibration |
+| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 3.625 LSB | slow_cold | met, mid trim code |
+| Midscale against the 5% to 95% line, typical | 1.5 LSB | 0.125 LSB | tt | met, mid trim code |
+| Midscale, every corner | 3 LSB | 1.0 LSB | slow_cold | met, mid trim code |
+| Boundary step error after calibration | 0.5 LSB | not measured | | open: no calibration search yet |
+| Boundary step error before trim (reported) | none | -1.14 to +3.96 LSB | five seeds at each corner | reported |
+| Model against transistors | 0.25 LSB | not measured | | open: no model yet |
+| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 209 uV rms | fast_hot, 85 C | met (an estimate from .noise) |
+| Comparator noise, stretch | 150 uV rms | 209 uV rms | fast_hot, 85 C | missed, gates nothing |
+| Comparator delay at the fine slope | 60 ns | 36.6 ns | fast_hot, 85 C | met |
+| Analog column power, typical | 270 uW | 241.6 uW | tt | met |
+| DNL on the model | 0.8 LSB | not measured | | open: no model yet |
+| Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.74 V | fast_hot | met |
+| Code step across the step 14 decision (own) | 1 LSB | 1 LSB | every corner | met |
+| Code reversals across the step 14 decision (own) | 0 | 1 | every corner | missed: codes step back 2 to 3 LSB there |
+| Sampler pedestal at the comparator trip (own) | 2 mV | 4.57 mV | slow_cold | missed |
+| Sampler pedestal change over 0.5 to 1.5 V (own) | 0.1% | 0.185% | fast_hot | missed |
+| Sampler pedestal change over one step (own) | 0.03 LSB | 2.65 LSB | slow_cold | missed |
+| Sampler on resistance (own) | 10 kOhm | 3.64 kOhm | slow_cold | met |
+| Sampler gate-oxide voltage (own) | 2.5 V | 2.45 V | fast_hot | met |
+| Fine tail at trim code 0 over nominal (own) | 0.75 at most | 0.747 | slow_cold | met |
+| Fine tail at trim code 63 over nominal (own) | 1.25 at least | 1.252 | slow_cold | met |
+| Non-monotonic trim codes (own) | 0 | 0 | every corner | met |
+
+The controller's self-checking bench, its reset test and its OpenROAD flow do not exist yet,
+so their rows are open as well.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in
 `signoff/pending`, which every CI run prints.
@@ -54,7 +87,14 @@ make convert PIXEL=0.8
 
 It converts a reset level of 1.470 V and then the signal level `PIXEL` (0.970 V if you leave
 it out), with the controller co-simulated in ngspice, and prints the two codes and the CDS
-code.
+code. The run above, on commit `ee55f02`, printed:
+
+```
+convert tt signal=0.8: reset_code=975, signal_code=304, cds_code=671
+```
+
+The ideal CDS code is 670, because one code is 1.00 mV at the input. `CORNER=slow_cold` or
+`CORNER=fast_hot` converts at another corner.
 
 Run all the tests (the measurement code's own tests and the whole sign-off at every corner):
 
@@ -62,7 +102,8 @@ Run all the tests (the measurement code's own tests and the whole sign-off at ev
 make test
 ```
 
-`.ci/run` installs the packages it needs and calls `make test`. RUN_TIME
+`.ci/run` installs the packages it needs and calls `make test`. The whole run took 919 s on
+the 8-core machine that made the results above, with an empty home folder.
 
 ## How it works
 
