@@ -68,8 +68,10 @@ into the description of the part.
      - At VDDA = 3.6 V a cross-coupled up-shifter or a VDDA inverter that drives the
        transmission gate holds 3.6 V across a gate oxide rated for 3.3 V.
      - major
-     - The up-shifter and its drivers are stacked with cascodes on a mid-rail bias, and
-       devices with more than 2 V on the gate have the rated length.
+     - The shifter has cascodes on the mid-rail bias vmid, the switch gates swing only
+       between 0 and a local 2.2 V rail, and devices with more than 2 V on the gate have
+       the rated length. The CS stage's NMOS, found at 3.24 V between gate and drain at
+       3.3 V, has a cascode.
      - The column bench prints the largest gate-oxide voltage of any thick-oxide device
        (row ``gate_oxide``, 3.3 V), and the sampler bench that of its own devices
        (row ``sampler_oxide``, 2.5 V).

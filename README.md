@@ -128,12 +128,22 @@ and the CDS output is D(reset) - D(signal). The constant puts 0.50 V near code 0
 | comparator | `analog/comparator.spice` | two sg13_hv_pmos pairs, each in its own n-well tied to its common source, into one sg13_hv_nmos mirror |
 | cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on VDDL and a 10 uA PMOS load |
 | trim_dac | `analog/trim_dac.spice` | 63 unit sinks in binary groups, switched in their source legs by VDDL logic, folded into the fine tail over a 15 uA fixed part |
-| sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, stacked level up-shifter from VDDL |
+| sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, level shifter with cascodes on vmid from VDDL to a local 2.2 V drive rail |
 | bias | `analog/bias.spice` | mirrors from the 5 uA bench reference, 5-bit trim, coarse tail, mid-rail bias vmid |
 | down_shifter | `analog/down_shifter.spice` | sg13_hv_nmos clamp into an sg13_lv inverter with keeper |
 | drive_buffer | `analog/drive_buffer.spice` | two sg13_lv inverters between each controller output and the analog blocks |
 | column | `analog/column.spice` | the top netlist, with the estimated wire loads of each block in a subcircuit of its own |
 | controller | `rtl/column_controller.sv` | conversion logic: counts, samples on the falling edge, forms the code and the CDS |
+
+### Sampler gate drive
+
+The switch NMOS has its bulk on VSS, and its gate must never be more than 2.5 V from its
+channel or bulk. Its gate therefore swings between 0 and a local drive rail of about 2.2 V
+at every corner, not up to VDDA. The rail comes from an rhigh divider with two PMOS diodes
+in its lower leg and a 2 pF reservoir. The shifter from VDDL has NMOS cascodes on vmid, and
+the switch PMOS wells sit on vmid. The rail recovers over about a microsecond after each
+transition, which moves the held level during the fine phase (see the sampler rows in the
+results).
 
 ### Controller ports
 
