@@ -118,8 +118,9 @@ figure would read 52 to 68 uV, because the keeper then no longer loads out2 thro
 clamp; the figure at 0.9 V (130 to 200 uV) is the one that counts near a decision.
 
 **Cascode gate moved from vmid to VDDL.** vmid also biases the sampler's switch wells, and
-with the cascode's gate on it, out2's full swing reached those wells through the cascode's
-gate-drain capacitance. The gate now sits on VDDL. A first cascode on VDDL, four times as
+with the cascode's gate on it, out2's full swing couples into vmid through the cascode's
+gate-drain capacitance (about 12 mV by estimate against vmid's 0.5 pF; not measured on its
+own). The gate now sits on VDDL. A first cascode on VDDL, four times as
 wide as the CS device, raised the fine delay at fast_hot and 85 C from 32 to 49 ns through
 its drain capacitance on out2. At twice the width it is 36.6 ns, and the noise at 0.9 V is
 133 to 209 uV.
