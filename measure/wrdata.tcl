@@ -15,7 +15,9 @@ proc ::measure::wrdata::normalise {name} {
 }
 
 # Open a table and read its header
-proc ::measure::wrdata::open_table {path} {
+# The first column is the scale: time, which must never go backwards, or a
+# dc sweep's v-sweep, which restarts at each step of an outer source.
+proc ::measure::wrdata::open_table {path {scale time}} {
     variable tables
     variable next_handle
     if {![file isfile $path]} {
@@ -47,8 +49,8 @@ proc ::measure::wrdata::open_table {path} {
             }
             lappend names $name
         }
-        if {[lindex $names 0] ne "time"} {
-            error "$path:$line_number: first column is [lindex $names 0], not time"
+        if {[lindex $names 0] ne $scale} {
+            error "$path:$line_number: first column is [lindex $names 0], not $scale"
         }
     } on error {message options} {
         close $channel
@@ -58,7 +60,7 @@ proc ::measure::wrdata::open_table {path} {
     array set tables [list \
         $handle,path $path $handle,channel $channel $handle,names $names \
         $handle,width [llength $names] $handle,line $line_number \
-        $handle,rows 0 $handle,last_time -Inf]
+        $handle,rows 0 $handle,last_time -Inf $handle,ordered [expr {$scale eq "time"}]]
     return $handle
 }
 
@@ -108,7 +110,7 @@ proc ::measure::wrdata::next_row {handle rowName} {
             error "$tables($handle,path):$tables($handle,line): line does not parse as numbers"
         }
         set time [lindex $line 0]
-        if {$time < $tables($handle,last_time)} {
+        if {$tables($handle,ordered) && $time < $tables($handle,last_time)} {
             error "$tables($handle,path):$tables($handle,line): time goes backwards"
         }
         set tables($handle,last_time) $time
@@ -126,8 +128,8 @@ proc ::measure::wrdata::close_table {handle} {
 }
 
 # Read whole columns into a dict of lists
-proc ::measure::wrdata::read_columns {path names} {
-    set handle [open_table $path]
+proc ::measure::wrdata::read_columns {path names {scale time}} {
+    set handle [open_table $path $scale]
     try {
         set indices {}
         foreach name $names {

@@ -160,60 +160,5 @@ test boundary-2.8 {a comparator that never rises fails} -body {
     ::measure::trips::pairs $plan {0 1 2 3} {0 0 0 0}
 } -returnCodes error -result {boundary: comp never rises above 0 V}
 
-test boundary-3.1 {the script prints the signed worst error} -body {
-    set run [boundary_run script [list $pair_positive $pair_negative]]
-    lassign [run_post boundary_figures $run] status output
-    list $status [figures $output]
-} -result {0 {untrimmed_lsb -0.8000}}
-
-test boundary-3.2 {the script reads the current folder without SIGNOFF_DIR} -body {
-    set run [boundary_run script_here [list $pair_negative $pair_larger]]
-    lassign [run_post boundary_figures $run 0] status output
-    list $status [figures $output] [llength [regexp -all -inline {span [0-9.]+} $output]]
-} -result {0 {untrimmed_lsb 0.9000} 2}
-
-test boundary-3.3 {the script fails without the trips file} -body {
-    set run [boundary_run script_notrips [list $pair_positive]]
-    file delete [file join $run boundary_trips.txt]
-    lassign [run_post boundary_figures $run] status output
-    list $status [string match "*boundary_trips.txt: file not found*" $output] [dict size [figures $output]]
-} -result {1 1 0}
-
-test boundary-3.4 {the script fails without the plan} -body {
-    set run [boundary_run script_noplan [list $pair_positive]]
-    file delete [file join $run boundary_plan.txt]
-    lassign [run_post boundary_figures $run] status output
-    list $status [string match "*boundary_plan.txt: file not found*" $output] [dict size [figures $output]]
-} -result {1 1 0}
-
-test boundary-3.5 {the script fails on a missing comp column} -body {
-    set run [boundary_run script_nocomp [list $pair_positive]]
-    set path [file join $run boundary_trips.txt]
-    write_text $path [string map {v(comp) v(out2)} [read_text $path]]
-    lassign [run_post boundary_figures $run] status output
-    list $status [string match "*column comp missing*" $output] [dict size [figures $output]]
-} -result {1 1 0}
-
-test boundary-3.6 {the script fails on a garbled trips line} -body {
-    set run [boundary_run script_garbled [list $pair_positive]]
-    set path [file join $run boundary_trips.txt]
-    set lines [split [read_text $path] \n]
-    lset lines 50 [string range [lindex $lines 50] 0 12]
-    write_text $path [join $lines \n]
-    lassign [run_post boundary_figures $run] status output
-    list $status [string match "*boundary_trips.txt:51: 1 fields, header has 2*" $output] [dict size [figures $output]]
-} -result {1 1 0}
-
-test boundary-3.7 {the script fails when a hold has no crossing} -body {
-    set run [boundary_run script_nocross [list $pair_positive]]
-    set path [file join $run boundary_plan.txt]
-    set lines [split [read_text $path] \n]
-    lassign [lindex $lines 1] word step level start end
-    lset lines 1 [format "hold %d %.6f %.9e %.9e" $step $level $start [expr {$start + 5 * $period}]]
-    write_text $path [join $lines \n]
-    lassign [run_post boundary_figures $run] status output
-    list $status [string match "*boundary_plan.txt:2: comp does not fall*" $output] [dict size [figures $output]]
-} -result {1 1 0}
-
 file delete -force $folder
 cleanupTests

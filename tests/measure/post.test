@@ -47,7 +47,7 @@ test post-2.1 {every script fails on an empty run folder} -body {
     set run [file join $folder empty]
     file mkdir $run
     set result {}
-    foreach script {column_figures seam_figures boundary_figures} {
+    foreach script {column_figures seam_figures boundary_bench} {
         lassign [run_post $script $run] status output
         lappend result $status [dict size [figures $output]]
     }

@@ -1,0 +1,101 @@
+* Column with forced holds and a fine-input servo
+
+* The characterisation and the calibrated run each load this file, so both
+* draw the same mismatch at a seed. Keep every kit device here, in this order.
+
+.include benches/power.inc
+.include benches/ramp_functions.inc
+
+* conversion timing
+.param period=25n
+.param first=200n
+.param span={96*period}
+.param tend={first + 6*span + 3*period}
+
+* three boundaries, each with the pixel 14 mV below step k and the hold forced at k and k+1
+.param step_bottom=1
+.param step_middle=14
+.param step_top=29
+.param level_bottom={0.53 + 0.032*step_bottom - 0.014}
+.param level_middle={0.53 + 0.032*step_middle - 0.014}
+.param level_top={0.53 + 0.032*step_top - 0.014}
+.csparam step_bottom={step_bottom}
+.csparam step_middle={step_middle}
+.csparam step_top={step_top}
+.csparam level_bottom={level_bottom}
+.csparam level_middle={level_middle}
+.csparam level_top={level_top}
+.csparam first={first}
+.csparam span={span}
+.csparam period={period}
+.csparam tend={tend}
+
+* Fine trim code from one source, so that a dc sweep can step every code.
+* Each bit is the code's binary digit scaled to VDDL.
+.func digit(c, weight) {floor((c + 0.5)/weight) - 2*floor((c + 0.5)/(2*weight))}
+vcode code 0 {trim_code}
+bt0 t0 0 v = {vddl}*digit(v(code), 1)
+bt1 t1 0 v = {vddl}*digit(v(code), 2)
+bt2 t2 0 v = {vddl}*digit(v(code), 4)
+bt3 t3 0 v = {vddl}*digit(v(code), 8)
+bt4 t4 0 v = {vddl}*digit(v(code), 16)
+bt5 t5 0 v = {vddl}*digit(v(code), 32)
+
+* Static mode (mode = 1) holds the coarse input at the middle level plus a
+* residue and lets the servo set the fine input. The level has its own
+* source, so that the pixel's AC drive in .noise does not reach the hold. Conversion mode (mode = 0) runs the
+* staircase and the fine ramp.
+vmode mode 0 0
+vlevel level 0 {level_middle}
+vresidue residue 0 0
+bcoarse coarse_source 0 v = v(mode)*(v(level) + v(residue))
++ + (1 - v(mode))*(0.53 + 0.032*stair(cycle(max(time - first, 0))))
+rcoarse coarse_source ramp_coarse 1k noisy=0
+bfine fine_source 0 v = 1.0 + v(mode)*0.08*tanh(v(servo)/0.08)
++ + (1 - v(mode))*fall(cycle(max(time - first, 0)))
+rfine fine_source ramp_fine 1k noisy=0
+
+* Servo on out1, the comparator's first-stage output. At its target, the
+* out1 level at which comp falls, the fine input sits exactly at the static
+* trip. The loop has a DC gain near 1e5 and crosses over below 0.1 Hz, so it
+* holds the operating point in .noise without shaping the band.
+vtarget target 0 0
+gservo servo 0 xcol.out1 target 1e-4
+cservo servo 0 1
+rservo servo 0 1e9 noisy=0
+.nodeset v(servo)=0
+
+* forced hold: asserted on the falling edge of cycle k, released on that of cycle 95
+.func hold_on(n, k) {first + n*span + (k + 0.5)*period}
+.func hold_off(n) {first + n*span + 95.5*period}
+vhold hold_logic 0 pwl(
++ 0 0
++ {hold_on(0, step_bottom)} 0 {hold_on(0, step_bottom) + 200p} {vddl}
++ {hold_off(0)} {vddl} {hold_off(0) + 200p} 0
++ {hold_on(1, step_bottom + 1)} 0 {hold_on(1, step_bottom + 1) + 200p} {vddl}
++ {hold_off(1)} {vddl} {hold_off(1) + 200p} 0
++ {hold_on(2, step_middle)} 0 {hold_on(2, step_middle) + 200p} {vddl}
++ {hold_off(2)} {vddl} {hold_off(2) + 200p} 0
++ {hold_on(3, step_middle + 1)} 0 {hold_on(3, step_middle + 1) + 200p} {vddl}
++ {hold_off(3)} {vddl} {hold_off(3) + 200p} 0
++ {hold_on(4, step_top)} 0 {hold_on(4, step_top) + 200p} {vddl}
++ {hold_off(4)} {vddl} {hold_off(4) + 200p} 0
++ {hold_on(5, step_top + 1)} 0 {hold_on(5, step_top + 1) + 200p} {vddl}
++ {hold_off(5)} {vddl} {hold_off(5) + 200p} 0
++ )
+xbuffer_hold vddl vss hold_logic hold_l drive_buffer
+
+* Pixel source follower, 2 kOhm output. Each level is set 4 ns before its
+* pair starts, and the static mode holds the middle level. The source
+* resistors are noiseless, so .noise holds the column's own noise.
+vpixel pixel_source 0 dc {level_middle} ac 1 pwl(
++ 0 {level_bottom}
++ {first + 2*span - 4n} {level_bottom} {first + 2*span - 2n} {level_middle}
++ {first + 4*span - 4n} {level_middle} {first + 4*span - 2n} {level_top}
++ )
+rpixel pixel_source pix 2k noisy=0
+
+* column, comparator output loaded by the controller input
+xcol vdda vss vddl pix ramp_coarse ramp_fine vref iref
++ hold_l t0 t1 t2 t3 t4 t5 bt0 bt1 bt2 bt3 bt4 comp column
+ccomp comp vss 5f

@@ -1,0 +1,80 @@
+* Boundary bench control
+
+.csparam logic_supply={vddl}
+.csparam trim_code={trim_code}
+.csparam characterise={characterise}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let half = logic_supply/2
+
+* Find the static trips at the mid code with the fine input at VREF. The
+* rising trip is found in every run, so that the driver can show that the
+* characterisation and the calibrated run drew the same mismatch. comp has
+* hysteresis from the down-shifter's keeper, so the falling trip is swept
+* down from above the rising one, as the fine ramp approaches it.
+alter vmode dc = 1
+alter gservo gain = 0
+alter vcode dc = 32
+dc vresidue -20m 30m 0.1m
+meas dc rise_offset when v(comp)=$&half rise=1
+echo "rise_offset_v $&rise_offset" > static.txt
+if characterise > 0
+  let upper = rise_offset + 0.5m
+  let lower = rise_offset - 10m
+  dc vresidue $&upper $&lower -20u
+  meas dc fall_offset when v(comp)=$&half fall=1
+  meas dc out1_trip find v(xcol.out1) when v(comp)=$&half fall=1
+  echo "fall_offset_v $&fall_offset" >> static.txt
+  echo "out1_trip_v $&out1_trip" >> static.txt
+
+  * Tabulate the static fine trip over every code and residue
+  alter vtarget dc = $&out1_trip
+  alter gservo gain = 1e-4
+  dc vcode 0 63 1 vresidue -8m 56m 8m
+  let fine_mv = (1.0 - v(fine_source))*1000
+  let servo_error = v(xcol.out1) - v(target)
+  wrdata fine_table.txt v(code) v(residue) fine_mv servo_error
+
+  * Input noise at the trip, mid code and 14 mV of residue. It is referred to
+  * the pixel by the gain at 1 kHz, and is an estimate from .noise.
+  alter vcode dc = 32
+  alter vresidue dc = 14m
+  op
+  let op_error = v(xcol.out1) - v(target)
+  echo "noise_servo_error_v $&op_error" >> static.txt
+  ac lin 1 1k 1k
+  let gain = mag(v(xcol.out1))
+  echo "noise_gain $&gain" >> static.txt
+  noise v(xcol.out1) vpixel dec 20 1k 1g
+  echo "output_noise_v $&onoise_total" >> static.txt
+end
+
+* forced holds at the run's code
+alter vmode dc = 0
+alter gservo gain = 0
+alter vcode dc = $&trim_code
+tran 0.1n $&tend 0 0.5n
+echo "period $&period" > plan.txt
+let index = 0
+while index < 6
+  let pair = floor(index/2)
+  let step = step_bottom + (index - 2*pair)
+  let level = level_bottom
+  if pair = 1
+    let step = step_middle + (index - 2*pair)
+    let level = level_middle
+  end
+  if pair = 2
+    let step = step_top + (index - 2*pair)
+    let level = level_top
+  end
+  let fine_start = first + index*span + 32*period
+  let fine_end = first + (index + 1)*span
+  echo "hold $&step $&level $&fine_start $&fine_end" >> plan.txt
+  let index = index + 1
+end
+wrdata trips.txt v(comp) v(xcol.hold)
+.endc

@@ -1,0 +1,304 @@
+# Column characterisation for the model
+
+namespace eval ::measure::characterise {
+    variable residues_mv {-8 0 8 16 24 32 40 48 56}
+    variable codes 64
+    variable steps 32
+    variable step_mv 32.0
+    variable bottom_v 0.53
+    variable fine_start_mv 8.0
+    variable fine_step_mv 0.98
+    variable hold_capacitance 200e-15
+    variable half_cycle 12.5e-9
+
+    # Largest servo error on out1 (10 uV at the input at a gain of 10) and
+    # the servo's reach, 80 mV, with room for its tanh limit
+    variable servo_error_limit 1e-4
+    variable fine_limit_mv 75.0
+}
+
+# Static trips and noise
+# Returns a dict of rise_offset_v, fall_offset_v, out1_trip_v,
+# noise_servo_error_v, noise_gain and output_noise_v.
+proc ::measure::characterise::read_static {path} {
+    set expected {rise_offset_v fall_offset_v out1_trip_v noise_servo_error_v noise_gain output_noise_v}
+    set result [dict create]
+    foreach {line_number fields} [::measure::plan::lines $path] {
+        set where "$path:$line_number"
+        if {[llength $fields] != 2} {
+            error "$where: expected a name and a number, got: $fields"
+        }
+        lassign $fields name text
+        if {$name ni $expected} {
+            error "$where: unknown name $name"
+        }
+        if {[dict exists $result $name]} {
+            error "$where: $name given twice"
+        }
+        dict set result $name [::measure::plan::number $where $text]
+    }
+    foreach name $expected {
+        if {![dict exists $result $name]} {
+            error "$path: $name missing"
+        }
+    }
+
+    # Check the servo and the gain
+    variable servo_error_limit
+    if {abs([dict get $result noise_servo_error_v]) > $servo_error_limit} {
+        error "$path: the servo missed its target by [dict get $result noise_servo_error_v] V in .noise"
+    }
+    if {[dict get $result noise_gain] <= 1.0} {
+        error "$path: gain [dict get $result noise_gain] to out1 is too low to refer noise"
+    }
+    return $result
+}
+
+# Input-referred noise, uV rms
+proc ::measure::characterise::noise_uv {static} {
+    return [expr {[dict get $static output_noise_v] / [dict get $static noise_gain] * 1e6}]
+}
+
+# kT/C of the hold capacitor, uV rms
+proc ::measure::characterise::ktc_uv {temperature_c} {
+    variable hold_capacitance
+    return [expr {sqrt(1.380649e-23 * ($temperature_c + 273.15) / $hold_capacitance) * 1e6}]
+}
+
+# Fine table
+# Returns a dict from code to the fine input below VREF at the static trip,
+# one value a residue of the grid, in mV.
+proc ::measure::characterise::read_fine_table {path} {
+    variable residues_mv
+    variable codes
+    variable servo_error_limit
+    variable fine_limit_mv
+    set columns [::measure::wrdata::read_columns $path {code residue fine_mv servo_error} v-sweep]
+    set count [llength [dict get $columns code]]
+    if {$count != $codes * [llength $residues_mv]} {
+        error "$path: $count rows, expected [expr {$codes * [llength $residues_mv]}]"
+    }
+
+    # Place each row
+    set table [dict create]
+    foreach code_value [dict get $columns code] residue [dict get $columns residue] \
+        fine [dict get $columns fine_mv] servo [dict get $columns servo_error] {
+        set code [expr {round($code_value)}]
+        set residue_mv [expr {round($residue * 1000.0)}]
+        set slot [lsearch -exact $residues_mv $residue_mv]
+        if {abs($code_value - $code) > 1e-6 || $code < 0 || $code >= $codes} {
+            error "$path: code $code_value is not one of 0 to [expr {$codes - 1}]"
+        }
+        if {$slot < 0 || abs($residue * 1000.0 - $residue_mv) > 1e-6} {
+            error "$path: residue $residue V is off the grid"
+        }
+        if {abs($servo) > $servo_error_limit} {
+            error "$path: servo error $servo V at code $code and $residue_mv mV"
+        }
+        if {abs($fine) > $fine_limit_mv} {
+            error "$path: fine input $fine mV at code $code and $residue_mv mV is at the servo's limit"
+        }
+        if {[dict exists $table $code $slot]} {
+            error "$path: code $code at $residue_mv mV given twice"
+        }
+        dict set table $code $slot $fine
+    }
+
+    # Order each code's row along the grid
+    set result [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        set row {}
+        for {set slot 0} {$slot < [llength $residues_mv]} {incr slot} {
+            lappend row [dict get $table $code $slot]
+        }
+        dict set result $code $row
+    }
+    return $result
+}
+
+# Fine input at the static trip for a residue, interpolated along the grid
+proc ::measure::characterise::fine_at {table code residue_mv} {
+    variable residues_mv
+    set row [dict get $table $code]
+    set last [expr {[llength $residues_mv] - 1}]
+    if {$residue_mv < [lindex $residues_mv 0] || $residue_mv > [lindex $residues_mv $last]} {
+        error "residue [format %.3f $residue_mv] mV is outside the table"
+    }
+    for {set slot 0} {$slot < $last} {incr slot} {
+        if {$residue_mv <= [lindex $residues_mv [expr {$slot + 1}]]} break
+    }
+    set r0 [lindex $residues_mv $slot]
+    set r1 [lindex $residues_mv [expr {$slot + 1}]]
+    set u0 [lindex $row $slot]
+    set u1 [lindex $row [expr {$slot + 1}]]
+    return [expr {$u0 + ($u1 - $u0) * ($residue_mv - $r0) / double($r1 - $r0)}]
+}
+
+# First rising crossing inside a window, interpolated between samples
+proc ::measure::characterise::rising_crossing {times values threshold start end} {
+    set first [lsearch -sorted -real -bisect $times $start]
+    if {$first < 1} {
+        set first 1
+    }
+    set count [llength $times]
+    for {set i $first} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        if {$t0 > $end} break
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$v0 < $threshold && $v1 >= $threshold} {
+            set t1 [lindex $times $i]
+            set time [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$time > $end} break
+            if {$time >= $start} {
+                return $time
+            }
+        }
+    }
+    return {}
+}
+
+# Value of a sampled signal at a time
+proc ::measure::characterise::value_at {times values time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "time $time s is outside the waveform"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+proc ::measure::characterise::staircase_v {step} {
+    variable bottom_v
+    variable step_mv
+    return [expr {$bottom_v + $step * $step_mv / 1000.0}]
+}
+
+# Forced holds
+# Reads every hold of the plan against comp and the hold node, and returns a
+# list of dicts: step, level, fine_start, trip, held_v, pedestal_mv,
+# residue_mv and delay_ns (trip against the static trip at the code).
+proc ::measure::characterise::holds {plan times comp hold table code} {
+    variable fine_start_mv
+    variable fine_step_mv
+    set threshold [expr {[tcl::mathfunc::max {*}$comp] / 2.0}]
+    if {$threshold <= 0} {
+        error "comp never rises above 0 V"
+    }
+    set period [dict get $plan period]
+    set result {}
+    foreach entry [dict get $plan holds] {
+        lassign $entry step level start end where
+        set trip [::measure::trips::falling_crossing $times $comp $threshold $start $end]
+        if {$trip eq ""} {
+            error "$where: comp does not fall between $start and $end s"
+        }
+        set held [value_at $times $hold $trip]
+        set residue_mv [expr {($held - $level) * 1000.0}]
+        set fine_mv [fine_at $table $code $residue_mv]
+        set static [expr {$start + ($fine_start_mv + $fine_mv) / $fine_step_mv * $period}]
+        lappend result [dict create step $step level $level fine_start $start trip $trip \
+                            held_v $held \
+                            pedestal_mv [expr {($held - [staircase_v $step]) * 1000.0}] \
+                            residue_mv $residue_mv \
+                            delay_ns [expr {($trip - $static) * 1e9}]]
+    }
+    return $result
+}
+
+# Overdrive that a coarse decision needs to be seen at the falling edge
+# The comparator is taken to decide after half a cycle times decision over
+# overdrive. In each pair's upper conversion the staircase passes the pixel
+# at step k, or at k + 1 when comp has not risen within step k; the mean of
+# those estimates is returned. It is rough, because at k + 1 the comparator
+# has already moved during step k, and it serves only normal conversions.
+proc ::measure::characterise::decision_mv {plan times comp rise_offset_mv} {
+    variable half_cycle
+    set threshold [expr {[tcl::mathfunc::max {*}$comp] / 2.0}]
+    set period [dict get $plan period]
+    set estimates {}
+    foreach {lower upper} [dict get $plan holds] {
+        lassign $upper step level start
+        set first_step [expr {$step - 1}]
+        set step_time [expr {$start - (32 - $first_step) * $period}]
+        set rise [rising_crossing $times $comp $threshold $step_time [expr {$step_time + 2 * $period}]]
+        if {$rise eq ""} continue
+        if {$rise < $step_time + $period} {
+            set crossing_step $first_step
+        } else {
+            set crossing_step $step
+            set step_time [expr {$step_time + $period}]
+        }
+        set overdrive [expr {([staircase_v $crossing_step] - $level) * 1000.0 - $rise_offset_mv}]
+        if {$overdrive < 0.5} continue
+        lappend estimates [expr {$overdrive * ($rise - $step_time) / $half_cycle}]
+    }
+    if {[llength $estimates] == 0} {
+        error "no coarse decision in the forced conversions to estimate its overdrive"
+    }
+    return [::measure::plan::mean $estimates]
+}
+
+# Held-level error at every step
+# Steps between measured ones are interpolated, and steps beyond them take
+# the nearest measured value. Returns a list of 32 values in mV.
+proc ::measure::characterise::pedestal_table {measured} {
+    variable steps
+    set known [lsort -integer [dict keys $measured]]
+    if {[llength $known] == 0} {
+        error "no measured pedestal"
+    }
+    set result {}
+    for {set step 0} {$step < $steps} {incr step} {
+        set below [lindex $known 0]
+        set above [lindex $known end]
+        foreach candidate $known {
+            if {$candidate <= $step} {
+                set below $candidate
+            }
+        }
+        foreach candidate [lreverse $known] {
+            if {$candidate >= $step} {
+                set above $candidate
+            }
+        }
+        if {$step <= [lindex $known 0]} {
+            lappend result [dict get $measured [lindex $known 0]]
+        } elseif {$step >= [lindex $known end]} {
+            lappend result [dict get $measured [lindex $known end]]
+        } elseif {$below == $above} {
+            lappend result [dict get $measured $below]
+        } else {
+            set low [dict get $measured $below]
+            set high [dict get $measured $above]
+            lappend result [expr {$low + ($high - $low) * ($step - $below) / double($above - $below)}]
+        }
+    }
+    return $result
+}
+
+# Write the model's parameter file
+proc ::measure::characterise::write_parameters {path parameters table} {
+    variable residues_mv
+    variable codes
+    set channel [open $path w]
+    puts $channel "# Column model parameters, generated by scripts/boundary_bench.tcl from the"
+    puts $channel "# characterisation of the column's own devices; do not edit"
+    foreach name {corner seed offset_mv decision_mv fine_delay_ns noise_uv ktc_uv} {
+        puts $channel "$name [dict get $parameters $name]"
+    }
+    puts $channel "# pedestals between and beyond the measured steps are interpolated"
+    puts $channel "pedestal_mv [join [lmap value [dict get $parameters pedestal_mv] {format %.5f $value}]]"
+    puts $channel "residue_mv [join $residues_mv]"
+    for {set code 0} {$code < $codes} {incr code} {
+        puts $channel "fine_mv $code [join [lmap value [dict get $table $code] {format %.5f $value}]]"
+    }
+    close $channel
+    return $path
+}

@@ -1,0 +1,212 @@
+# Characterisation tests
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $project_root measure characterise.tcl]
+set folder [scratch_folder characterise]
+set period 25e-9
+
+proc static_text {args} {
+    set values [dict merge {rise_offset_v 0.0135 fall_offset_v 0.0110 out1_trip_v 0.83
+        noise_servo_error_v 1e-8 noise_gain 10.0 output_noise_v 2e-3} $args]
+    set text ""
+    dict for {name value} $values {
+        append text "$name $value\n"
+    }
+    return $text
+}
+
+# Fine table of ideal pairs: u = r (1 + (code - 32)/200) - 3 mV
+proc ideal_fine {code residue_mv} {
+    return [expr {$residue_mv * (1.0 + ($code - 32) / 200.0) - 3.0}]
+}
+
+proc write_fine_table {path args} {
+    set options [dict merge {skip {} servo 1e-8 residues {-8 0 8 16 24 32 40 48 56}} $args]
+    set channel [open $path w]
+    puts $channel [wrdata_header {v-sweep v(code) v(residue) fine_mv servo_error}]
+    foreach residue [dict get $options residues] {
+        for {set code 0} {$code < 64} {incr code} {
+            if {[list $code $residue] in [dict get $options skip]} continue
+            puts $channel [wrdata_row [list $code $code [expr {$residue / 1000.0}] \
+                                           [ideal_fine $code $residue] [dict get $options servo]]]
+        }
+    }
+    close $channel
+    return $path
+}
+
+# Forced holds with known trips
+# Each hold is {step level held_v delay_ns rise_step}: comp rises 10 ns after
+# the staircase steps to rise_step, hold sits at held_v, and comp falls
+# delay_ns after the static trip of the ideal table at code 32.
+proc write_holds {name holds} {
+    global folder period
+    set run [file join $folder $name]
+    file mkdir $run
+    set plan "period $period\n"
+    set events {}
+    set start 1.0e-6
+    foreach hold $holds {
+        lassign $hold step level held delay rise_step
+        set fine_start [expr {$start + 32 * $period}]
+        set end [expr {$start + 96 * $period}]
+        append plan [format "hold %d %.6f %.9e %.9e\n" $step $level $fine_start $end]
+        set step_time [expr {$start + $rise_step * $period}]
+        set residue [expr {($held - $level) * 1000.0}]
+        set static [expr {$fine_start + (8.0 + [ideal_fine 32 $residue]) / 0.98 * $period}]
+        lappend events [list $start 0 1.5] [list [expr {$step_time + 9.9e-9}] 0 $held] \
+            [list [expr {$step_time + 10.1e-9}] 1.2 $held] \
+            [list [expr {$static + $delay * 1e-9 - 0.1e-9}] 1.2 $held] \
+            [list [expr {$static + $delay * 1e-9 + 0.1e-9}] 0 $held] \
+            [list [expr {$end - 1e-9}] 0 $held]
+        set start [expr {$end + 100e-9}]
+    }
+    write_text [file join $run plan.txt] $plan
+    set channel [open [file join $run trips.txt] w]
+    puts $channel [wrdata_header {time v(comp) v(xcol.hold)}]
+    puts $channel [wrdata_row {0 0 1.5}]
+    foreach event $events {
+        puts $channel [wrdata_row $event]
+    }
+    close $channel
+    return $run
+}
+
+proc read_holds {run} {
+    set table [::measure::characterise::read_fine_table \
+                   [write_fine_table [file join $run fine_table.txt]]]
+    set plan [::measure::trips::read_plan [file join $run plan.txt]]
+    set columns [::measure::wrdata::read_columns [file join $run trips.txt] {time comp xcol.hold}]
+    return [list $plan $columns $table]
+}
+
+proc rounded {value {digits 3}} {
+    return [format %.${digits}f $value]
+}
+
+# Static file
+test characterise-1.1 {static trips and noise are read} -body {
+    set static [::measure::characterise::read_static [write_text $folder/static.txt [static_text]]]
+    list [dict get $static rise_offset_v] [rounded [::measure::characterise::noise_uv $static] 1]
+} -result {0.0135 200.0}
+
+test characterise-1.2 {a missing name fails} -body {
+    set text [string map {"out1_trip_v 0.83\n" ""} [static_text]]
+    ::measure::characterise::read_static [write_text $folder/static.txt $text]
+} -returnCodes error -match glob -result {*out1_trip_v missing}
+
+test characterise-1.3 {a garbled number fails} -body {
+    ::measure::characterise::read_static [write_text $folder/static.txt [static_text noise_gain 1O.0]]
+} -returnCodes error -match glob -result {*1O.0 is not a number}
+
+test characterise-1.4 {an unknown name fails} -body {
+    ::measure::characterise::read_static [write_text $folder/static.txt "[static_text]offset 1\n"]
+} -returnCodes error -match glob -result {*unknown name offset}
+
+test characterise-1.5 {a servo that missed its target fails} -body {
+    ::measure::characterise::read_static [write_text $folder/static.txt [static_text noise_servo_error_v -3e-4]]
+} -returnCodes error -match glob -result {*servo missed its target*}
+
+test characterise-1.6 {a missing file fails} -body {
+    ::measure::characterise::read_static $folder/none.txt
+} -returnCodes error -match glob -result {*file not found}
+
+test characterise-1.7 {kT/C of 200 fF at 27 and 85 C} -body {
+    list [rounded [::measure::characterise::ktc_uv 27] 1] [rounded [::measure::characterise::ktc_uv 85] 1]
+} -result {143.9 157.2}
+
+# Fine table
+test characterise-2.1 {the table interpolates an ideal pair exactly} -body {
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    list [rounded [::measure::characterise::fine_at $table 40 20.0]] \
+        [rounded [::measure::characterise::fine_at $table 0 -8.0]] \
+        [rounded [::measure::characterise::fine_at $table 63 56.0]]
+} -result {17.800 -9.720 61.680}
+
+test characterise-2.2 {a missing row fails} -body {
+    ::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt skip {{5 24}}]
+} -returnCodes error -match glob -result {*575 rows, expected 576}
+
+test characterise-2.3 {a residue off the grid fails} -body {
+    ::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt residues {-8 0 8 16 24 32 40 48 57}]
+} -returnCodes error -match glob -result {*is off the grid}
+
+test characterise-2.4 {a servo error fails} -body {
+    ::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt servo 2e-4]
+} -returnCodes error -match glob -result {*servo error*}
+
+test characterise-2.5 {a residue outside the table fails} -body {
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    ::measure::characterise::fine_at $table 32 56.5
+} -returnCodes error -match glob -result {*outside the table}
+
+test characterise-2.6 {a table with a time scale fails} -body {
+    set path [write_fine_table $folder/fine.txt]
+    write_text $path [string map {v-sweep time} [read_text $path]]
+    ::measure::characterise::read_fine_table $path
+} -returnCodes error -match glob -result {*first column is time, not v-sweep}
+
+# Forced holds
+test characterise-3.1 {pedestal, residue and delay of each hold} -body {
+    set run [write_holds holds {{14 0.964 0.9753 30 14} {15 0.964 1.0072 34 14}}]
+    lassign [read_holds $run] plan columns table
+    set result {}
+    foreach hold [::measure::characterise::holds $plan [dict get $columns time] \
+                      [dict get $columns comp] [dict get $columns xcol.hold] $table 32] {
+        lappend result [dict get $hold step] [rounded [dict get $hold pedestal_mv]] \
+            [rounded [dict get $hold residue_mv]] [rounded [dict get $hold delay_ns] 2]
+    }
+    set result
+} -result {14 -2.700 11.300 30.00 15 -2.800 43.200 34.00}
+
+test characterise-3.2 {the coarse decision's overdrive from the rise after the step} -body {
+    set run [write_holds decision {{14 0.964 0.9753 30 14} {15 0.964 1.0072 34 14}}]
+    lassign [read_holds $run] plan columns
+    rounded [::measure::characterise::decision_mv $plan [dict get $columns time] [dict get $columns comp] 9.0]
+} -result {4.000}
+
+test characterise-3.3 {no usable decision fails} -body {
+    set run [write_holds nodecision {{14 0.964 0.9753 30 14} {15 0.964 1.0072 34 14}}]
+    lassign [read_holds $run] plan columns
+    ::measure::characterise::decision_mv $plan [dict get $columns time] [dict get $columns comp] 13.8
+} -returnCodes error -match glob -result {no coarse decision*}
+
+test characterise-3.4 {a decision that comes only at k + 1 takes that step's overdrive} -body {
+    set run [write_holds late {{14 0.964 0.9753 30 14} {15 0.964 1.0072 34 15}}]
+    lassign [read_holds $run] plan columns
+    rounded [::measure::characterise::decision_mv $plan [dict get $columns time] [dict get $columns comp] 9.0]
+} -result {29.600}
+
+# Pedestal table
+test characterise-4.1 {steps between and beyond the measured ones} -body {
+    set table [::measure::characterise::pedestal_table {1 -1.0 2 -2.0 14 -3.0}]
+    list [llength $table] [lindex $table 0] [rounded [lindex $table 8]] [lindex $table 31]
+} -result {32 -1.0 -2.500 -3.0}
+
+test characterise-4.2 {the measured steps may come in any order} -body {
+    string equal [::measure::characterise::pedestal_table {14 -3.0 2 -2.0 1 -1.0}] \
+        [::measure::characterise::pedestal_table {1 -1.0 2 -2.0 14 -3.0}]
+} -result 1
+
+test characterise-4.3 {no measured step fails} -body {
+    ::measure::characterise::pedestal_table {}
+} -returnCodes error -result {no measured pedestal}
+
+# Parameter file
+test characterise-5.1 {the parameter file holds every line once} -body {
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    set parameters [dict create corner tt seed 3 offset_mv 13.5 decision_mv 8.0 fine_delay_ns 32.0 \
+                        noise_uv 224.0 ktc_uv 143.9 pedestal_mv [lrepeat 32 -2.5]]
+    set path [::measure::characterise::write_parameters $folder/parameters.txt $parameters $table]
+    set counts [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict incr counts [lindex $line 0]
+        if {[lindex $line 0] eq "fine_mv" && [lindex $line 1] == 40} {
+            set row [lrange $line 2 end]
+        }
+    }
+    list [dict get $counts fine_mv] [dict get $counts pedestal_mv] [dict get $counts seed] [lindex $row 3]
+} -result {64 1 1 13.64000}
+
+cleanupTests
