@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/column_controller_cosim.v rtl/column_controller.sv
 OXIDE_PROBES := build/column_oxide.inc build/sampler_oxide.inc
 BLOCKS := $(wildcard analog/*.spice)
 
-.PHONY: all cosim probes convert test test-measure signoff clean
+.PHONY: all cosim probes convert test test-measure test-model noise-budget signoff clean
 
 all: cosim probes
 
@@ -45,12 +45,24 @@ convert: all
 test-measure:
 	$(TCLSH) tests/measure/all.tcl
 
+# Run the trim search and the model's own tests in Icarus
+test-model:
+	$(TCLSH) tests/model/all.tcl
+
+# Repeat the trim search over fixed seeds with the noise of the comparator and the hold
+NOISE_RUN ?= /tmp/alyssum-noise-budget
+noise-budget:
+	mkdir -p $(NOISE_RUN)
+	$(TCLSH) tests/model/write_noise_case.tcl $(NOISE_RUN)/noise.txt
+	$(TCLSH) scripts/noise_budget.tcl --parameters $(NOISE_RUN)/noise.txt --level 964 \
+		--seeds 40 --pairs "16 32 64" --run $(NOISE_RUN)/run
+
 # Print the open items even when the sign-off fails
 signoff: all
 	status=0; $(SIGNOFF) run signoff/column.toml || status=$$?; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
-test: all test-measure signoff
+test: all test-measure test-model signoff
 
 clean:
 	rm -rf build

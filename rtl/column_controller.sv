@@ -1,15 +1,22 @@
-// Column controller, conversion logic
+// Column controller
 
-module column_controller (
+module column_controller #(
+  // Use 64 pairs a pass. With 16, the noise of the comparator and of the hold
+  // moves the calibrated boundary by up to 0.3 LSB, with 64 by 0.07 LSB.
+  parameter int PAIRS = 64
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
   input  logic       sample_reset,
+  input  logic       cal,
   input  logic       comp,
   input  logic [5:0] trim_in,
   output logic       hold_l,
   output logic       valid,
+  output logic       cal_busy,
   output logic [5:0] trim,
+  output logic [3:0] dither,
   output logic [9:0] code,
   output logic [9:0] cds
 );
@@ -23,6 +30,24 @@ module column_controller (
   // 1.5 cycles of comparator delay put 0.50 V near code 0.
   localparam logic signed [11:0] CODE_OFFSET = 12'sd40;
 
+  // Calibration sizes
+  localparam int PAIR_BITS = $clog2(PAIRS);
+  localparam int SUM_BITS = $clog2(PAIRS * 64) + 2;
+  localparam logic signed [SUM_BITS-1:0] SPAN_TARGET = SUM_BITS'(32 * PAIRS);
+  localparam logic [PAIR_BITS-1:0] LAST_PAIR = PAIR_BITS'(PAIRS - 1);
+  localparam logic [2:0] LAST_SEARCH_PASS = 3'd5;
+  localparam logic [5:0] MID_TRIM = 6'd32;
+  localparam logic [5:0] TOP_TRIM = 6'd63;
+  localparam logic [4:0] TOP_FORCED_STEP = 5'd30;
+
+  // First forced step
+  // A hold at step k predicts the fine count 32 k + 40 - D from the first
+  // code D. The step is chosen so that this count lies in 5 .. 36, which
+  // puts the first residue near +10 mV and the second near +42 mV. Below
+  // about +1 mV the comparator is low when the fine ramp starts and reads
+  // F = 0, and above about +19 mV the second conversion does not trip.
+  localparam logic [9:0] FIRST_STEP_BIAS = 10'd4;
+
   logic       busy;
   logic [6:0] cycle;
   logic       reset_pass;
@@ -35,6 +60,36 @@ module column_controller (
   logic [9:0] next_code;
   logic [9:0] next_cds;
 
+  // Calibration state
+  logic                       cal_done;
+  logic                       first_conversion;
+  logic                       upper;
+  logic [2:0]                 pass;
+  logic [PAIR_BITS-1:0]       pair;
+  logic [4:0]                 forced_step;
+  logic [5:0]                 trial;
+  logic [5:0]                 decided;
+  logic [5:0]                 found;
+  logic signed [SUM_BITS-1:0] span_sum;
+  logic                       overrun;
+  logic [5:0]                 sixth_code;
+  logic [SUM_BITS-1:0]        sixth_distance;
+  logic                       sixth_overrun;
+
+  logic                       forced;
+  logic                       cal_begin;
+  logic signed [SUM_BITS-1:0] pass_sum;
+  logic                       pass_overrun;
+  logic                       span_long;
+  logic [SUM_BITS-1:0]        pass_distance;
+  logic [5:0]                 pass_bit;
+  logic [5:0]                 kept_bits;
+  logic                       sixth_closer;
+  logic [4:0]                 biased_step;
+  logic [4:0]                 first_step;
+  logic                       pass_end;
+  logic                       cal_finish;
+
   function automatic logic [9:0] clip_code(input logic signed [11:0] value);
     if (value < 12'sd0)
       return 10'd0;
@@ -44,7 +99,6 @@ module column_controller (
       return value[9:0];
   endfunction
 
-  assign trim = trim_in;
   assign last_cycle = busy && (cycle == LAST_CYCLE);
   assign coarse_phase = cycle <= LAST_COARSE_CYCLE;
 
@@ -52,6 +106,34 @@ module column_controller (
   assign next_code = clip_code($signed({2'b00, coarse_step, 5'b00000}) + CODE_OFFSET
                                - $signed({5'b00000, fine_count}));
   assign next_cds = clip_code($signed({2'b00, reset_code}) - $signed({2'b00, next_code}));
+
+  // Drive the trim DAC and the bench dither
+  assign forced = cal_busy && !first_conversion;
+  assign trim = cal_busy ? trial : (cal_done ? found : trim_in);
+  assign dither = forced ? pair[3:0] : 4'd0;
+
+  // Pick the first forced step from the first code
+  assign biased_step = (next_code < FIRST_STEP_BIAS) ? 5'd0 : 5'((next_code - FIRST_STEP_BIAS) >> 5);
+  assign first_step = (biased_step > TOP_FORCED_STEP) ? TOP_FORCED_STEP : biased_step;
+
+  // Judge the finished pass
+  // The sum adds F(k + 1) and subtracts F(k), so it exceeds 32 PAIRS when the
+  // fine span is long, which means the fine pair's gm is too low.
+  assign pass_sum = upper ? span_sum + $signed({{(SUM_BITS - 7){1'b0}}, fine_count})
+                          : span_sum - $signed({{(SUM_BITS - 7){1'b0}}, fine_count});
+  assign pass_overrun = overrun || (fine_count == NO_FINE_TRIP);
+  assign span_long = pass_overrun || (pass_sum > SPAN_TARGET);
+  assign pass_distance = (pass_sum > SPAN_TARGET) ? SUM_BITS'(pass_sum - SPAN_TARGET)
+                                                  : SUM_BITS'(SPAN_TARGET - pass_sum);
+  assign pass_bit = MID_TRIM >> pass;
+  assign kept_bits = span_long ? trial : decided;
+  assign sixth_closer = pass_overrun || (!sixth_overrun && sixth_distance <= pass_distance);
+
+  assign cal_begin = cal && !cal_busy && (!busy || last_cycle);
+
+  // End after the seventh pass, or after the sixth when no code lies above
+  assign pass_end = upper && pair == LAST_PAIR;
+  assign cal_finish = pass_end && (pass == 3'd6 || (pass == LAST_SEARCH_PASS && span_long && trial == TOP_TRIM));
 
   // Count cycles and store results on the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -69,14 +151,22 @@ module column_controller (
       // Store the finished conversion
       if (last_cycle) begin
         code <= next_code;
-        if (reset_pass)
-          reset_code <= next_code;
-        else
-          cds <= next_cds;
+        if (!cal_busy) begin
+          if (reset_pass)
+            reset_code <= next_code;
+          else
+            cds <= next_cds;
+        end
       end
 
       // Start, advance or end a conversion
-      if ((!busy || last_cycle) && start) begin
+      if (cal_begin) begin
+        busy <= 1'b1;
+        cycle <= 7'd0;
+        reset_pass <= 1'b0;
+      end else if (last_cycle && cal_busy && !cal_finish) begin
+        cycle <= 7'd0;
+      end else if ((!busy || last_cycle) && start && !cal_busy) begin
         busy <= 1'b1;
         cycle <= 7'd0;
         reset_pass <= sample_reset;
@@ -89,9 +179,87 @@ module column_controller (
     end
   end
 
+  // Run the trim search between conversions
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_busy <= 1'b0;
+      cal_done <= 1'b0;
+      first_conversion <= 1'b0;
+      upper <= 1'b0;
+      pass <= 3'd0;
+      pair <= '0;
+      forced_step <= 5'd0;
+      trial <= MID_TRIM;
+      decided <= 6'd0;
+      found <= 6'd0;
+      span_sum <= '0;
+      overrun <= 1'b0;
+      sixth_code <= 6'd0;
+      sixth_distance <= '0;
+      sixth_overrun <= 1'b0;
+    end else if (cal_begin) begin
+      cal_busy <= 1'b1;
+      first_conversion <= 1'b1;
+      upper <= 1'b0;
+      pass <= 3'd0;
+      pair <= '0;
+      trial <= MID_TRIM;
+      decided <= 6'd0;
+      span_sum <= '0;
+      overrun <= 1'b0;
+    end else if (cal_busy && last_cycle) begin
+      if (first_conversion) begin
+        first_conversion <= 1'b0;
+        forced_step <= first_step;
+      end else if (!upper) begin
+        upper <= 1'b1;
+        span_sum <= pass_sum;
+        overrun <= pass_overrun;
+      end else if (pair != LAST_PAIR) begin
+        upper <= 1'b0;
+        pair <= pair + 1'b1;
+        span_sum <= pass_sum;
+        overrun <= pass_overrun;
+      end else begin
+        upper <= 1'b0;
+        pair <= '0;
+        span_sum <= '0;
+        overrun <= 1'b0;
+        pass <= pass + 3'd1;
+
+        // Keep or clear the bit under test, then try the next one
+        if (pass < LAST_SEARCH_PASS) begin
+          decided <= kept_bits;
+          trial <= kept_bits | (pass_bit >> 1);
+        end else if (pass == LAST_SEARCH_PASS) begin
+          decided <= kept_bits;
+          sixth_code <= trial;
+          sixth_distance <= pass_distance;
+          sixth_overrun <= pass_overrun;
+
+          // Measure the code across the crossing from this one
+          if (span_long && trial == TOP_TRIM) begin
+            found <= TOP_TRIM;
+            cal_busy <= 1'b0;
+            cal_done <= 1'b1;
+          end else begin
+            trial <= span_long ? trial + 6'd1 : trial - 6'd1;
+          end
+
+        // Keep the code whose sum lies closer to the target
+        end else begin
+          found <= sixth_closer ? sixth_code : trial;
+          cal_busy <= 1'b0;
+          cal_done <= 1'b1;
+        end
+      end
+    end
+  end
+
   // Sample the comparator on the falling edge
   // hold_l doubles as the coarse decision flag, because it rises only with the
-  // first trip and falls only after the last fine sample.
+  // first trip and falls only after the last fine sample. A forced hold rises
+  // on its step whatever comp shows.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold_l <= 1'b0;
@@ -100,7 +268,8 @@ module column_controller (
     end else if (busy) begin
       if (coarse_phase) begin
         fine_count <= NO_FINE_TRIP;
-        if (!hold_l && (comp || cycle == LAST_COARSE_CYCLE)) begin
+        if (!hold_l && (forced ? cycle[4:0] == forced_step + {4'd0, upper}
+                               : (comp || cycle == LAST_COARSE_CYCLE))) begin
           coarse_step <= cycle[4:0];
           hold_l <= 1'b1;
         end

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module column_controller_cosim (
-  input  wire [10:0] din,
-  output wire [27:0] dout
+  input  wire [11:0] din,
+  output wire [32:0] dout
 );
 
   column_controller controller (
@@ -11,13 +11,16 @@ module column_controller_cosim (
     .rst_n        (din[1]),
     .start        (din[2]),
     .sample_reset (din[3]),
-    .comp         (din[4]),
-    .trim_in      (din[10:5]),
+    .cal          (din[4]),
+    .comp         (din[5]),
+    .trim_in      (din[11:6]),
     .hold_l       (dout[0]),
     .valid        (dout[1]),
-    .trim         (dout[7:2]),
-    .code         (dout[17:8]),
-    .cds          (dout[27:18])
+    .cal_busy     (dout[2]),
+    .trim         (dout[8:3]),
+    .dither       (dout[12:9]),
+    .code         (dout[22:13]),
+    .cds          (dout[32:23])
   );
 
 endmodule

@@ -1,0 +1,224 @@
+// Calibration bench on the column model
+`timescale 1ns / 1fs
+
+module calibration_bench;
+
+  parameter int PAIRS = 64;
+
+  localparam real PERIOD_NS = 25.0;
+  localparam real FIRST_NS = 200.0;
+  localparam int CYCLES = 96;
+  localparam int TARGET = 32 * PAIRS;
+
+  logic       rst_n;
+  logic       start;
+  logic       sample_reset;
+  logic       cal;
+  logic       clk;
+  logic       comp;
+  logic [5:0] trim_in;
+  logic       hold_l;
+  logic       valid;
+  logic       cal_busy;
+  logic [5:0] trim;
+  logic [3:0] dither;
+  logic [9:0] code;
+  logic [9:0] cds;
+  real        level_mv;
+  real        coarse_mv;
+  real        fine_mv;
+  real        fine_slope;
+  real        vref_mv;
+  real        pixel_mv;
+
+  column_sources #(.PERIOD_NS(PERIOD_NS), .FIRST_NS(FIRST_NS)) sources (
+    .dither(dither), .level_mv(level_mv), .clk(clk), .coarse_mv(coarse_mv),
+    .fine_mv(fine_mv), .fine_slope(fine_slope), .vref_mv(vref_mv), .pixel_mv(pixel_mv)
+  );
+
+  column_model model (
+    .hold_l(hold_l), .trim(trim), .coarse_mv(coarse_mv), .fine_mv(fine_mv),
+    .fine_slope(fine_slope), .vref_mv(vref_mv), .pixel_mv(pixel_mv), .comp(comp)
+  );
+
+  column_controller #(.PAIRS(PAIRS)) controller (
+    .clk(clk), .rst_n(rst_n), .start(start), .sample_reset(sample_reset), .cal(cal),
+    .comp(comp), .trim_in(trim_in), .hold_l(hold_l), .valid(valid), .cal_busy(cal_busy),
+    .trim(trim), .dither(dither), .code(code), .cds(cds)
+  );
+
+  // Conversions seen at the ports
+  int conversions;
+  int hold_step;
+  int hold_trim;
+  int hold_dither;
+  int failures;
+
+  always @(posedge hold_l) begin
+    hold_step = $rtoi((coarse_mv - 530.0) / 32.0 + 0.5);
+    hold_trim = trim;
+    hold_dither = dither;
+  end
+
+  // Search decisions rebuilt from the port figures
+  int pass;
+  int pair;
+  int lower_count;
+  int lower_step;
+  int span_sum;
+  bit overrun;
+  int expected_trial;
+  int decided;
+  int sixth_code;
+  int sixth_distance;
+  bit sixth_overrun;
+  int expected_found;
+  int first_step;
+  bit cal_busy_seen;
+
+  function automatic void fail(input string message);
+    failures++;
+    $display("FAIL %s", message);
+  endfunction
+
+  always @(posedge clk) begin
+    if (valid && cal_busy_seen) begin
+      int fine_count;
+      fine_count = 32 * hold_step + 40 - code;
+      conversions++;
+      if (conversions == 1) begin
+        first_step = hold_step;
+        $display("first conversion: code %0d, held step %0d, fine count %0d", code, hold_step,
+                 fine_count);
+      end else begin
+        if (hold_trim != expected_trial)
+          fail($sformatf("pass %0d pair %0d: trim %0d, expected %0d", pass, pair, hold_trim,
+                         expected_trial));
+        if (hold_dither != pair % 16)
+          fail($sformatf("pass %0d pair %0d: dither %0d", pass, pair, hold_dither));
+        if (fine_count == 64)
+          overrun = 1'b1;
+        if ((conversions % 2) == 0) begin
+          lower_count = fine_count;
+          lower_step = hold_step;
+        end else begin
+          if (hold_step != lower_step + 1)
+            fail($sformatf("pass %0d pair %0d: holds at %0d and %0d", pass, pair, lower_step,
+                           hold_step));
+          span_sum += fine_count - lower_count;
+          pair++;
+          if (pair == PAIRS)
+            end_pass();
+        end
+      end
+    end
+  end
+
+  // Judge a pass as the controller must
+  task automatic end_pass();
+    bit long_span;
+    int distance;
+    int bit_value;
+    long_span = overrun || span_sum > TARGET;
+    distance = span_sum > TARGET ? span_sum - TARGET : TARGET - span_sum;
+    $display("pass %0d: trim %0d, step %0d, sum %0d, target %0d, overrun %0d, span %s", pass,
+             expected_trial, lower_step, span_sum, TARGET, overrun, long_span ? "long" : "short");
+    if (pass < 5) begin
+      bit_value = 32 >> pass;
+      if (long_span)
+        decided = expected_trial;
+      expected_trial = decided | (bit_value >> 1);
+    end else if (pass == 5) begin
+      if (long_span)
+        decided = expected_trial;
+      sixth_code = expected_trial;
+      sixth_distance = distance;
+      sixth_overrun = overrun;
+      if (long_span && expected_trial == 63)
+        expected_found = 63;
+      else
+        expected_trial = long_span ? expected_trial + 1 : expected_trial - 1;
+    end else begin
+      if (overrun || (!sixth_overrun && sixth_distance <= distance))
+        expected_found = sixth_code;
+      else
+        expected_found = expected_trial;
+    end
+    pass++;
+    pair = 0;
+    span_sum = 0;
+    overrun = 1'b0;
+  endtask
+
+  // Check every output for unknown bits
+  task automatic check_known(input string when);
+    if ((^{hold_l, valid, cal_busy, trim, dither, code, cds}) === 1'bx)
+      fail($sformatf("unknown output %s: hold_l %b valid %b cal_busy %b trim %b dither %b code %b cds %b",
+                     when, hold_l, valid, cal_busy, trim, dither, code, cds));
+  endtask
+
+  initial begin
+    int trim_value;
+    int limit;
+    real cycles;
+    conversions = 0;
+    failures = 0;
+    pass = 0;
+    pair = 0;
+    span_sum = 0;
+    overrun = 1'b0;
+    expected_trial = 32;
+    decided = 0;
+    expected_found = -1;
+    cal_busy_seen = 1'b0;
+    rst_n = 1'b0;
+    start = 1'b0;
+    sample_reset = 1'b0;
+    cal = 1'b0;
+    if (!$value$plusargs("level_mv=%f", level_mv))
+      $fatal(1, "calibration_bench: no calibration level, give +level_mv=MV");
+    trim_value = 21;
+    void'($value$plusargs("trim_in=%d", trim_value));
+    trim_in = 6'(trim_value);
+
+    // Release reset and check the outputs
+    #110;
+    check_known("after reset");
+    if (trim !== trim_in)
+      fail($sformatf("trim %0d before calibration, expected trim_in %0d", trim, trim_in));
+    rst_n = 1'b1;
+
+    // Start the calibration on a conversion boundary
+    #(FIRST_NS - 110.0 - PERIOD_NS / 2.0);
+    cal = 1'b1;
+    #(PERIOD_NS);
+    cal = 1'b0;
+    if (!cal_busy)
+      fail("cal_busy did not rise");
+    cal_busy_seen = 1'b1;
+
+    // Wait for the end of the search
+    limit = (1 + 14 * PAIRS + 2) * CYCLES;
+    for (int i = 0; i < limit && cal_busy; i++)
+      @(posedge clk);
+    if (cal_busy)
+      $fatal(1, "calibration_bench: calibration still busy after %0d cycles", limit);
+    cycles = ($realtime - FIRST_NS) / PERIOD_NS;
+    @(negedge clk);
+    check_known("after calibration");
+
+    // Compare the found code with the rebuilt search
+    if (pass != 7 && !(pass == 6 && expected_found == 63))
+      fail($sformatf("%0d passes seen", pass));
+    if (trim != expected_found)
+      fail($sformatf("trim %0d after calibration, the passes give %0d", trim, expected_found));
+    $display("first step %0d", lower_step);
+    $display("found trim %0d", trim);
+    $display("cycles %0d", $rtoi(cycles + 0.5));
+    $display("failures %0d", failures);
+    if (failures > 0)
+      $fatal(1, "calibration_bench: %0d failures", failures);
+    $finish;
+  end
+
+endmodule

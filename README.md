@@ -153,11 +153,14 @@ results).
 | rst_n | input | 1 | asynchronous reset, active low |
 | start | input | 1 | starts a conversion at the rising edge that samples it |
 | sample_reset | input | 1 | taken with start: the conversion is of the reset level |
+| cal | input | 1 | starts a calibration at the rising edge that samples it |
 | comp | input | 1 | comparator output from the down-shifter, 1 when the held or tracked level is above the pixel |
-| trim_in | input | 6 | trim code, passed to trim until the calibration search exists |
+| trim_in | input | 6 | trim code, passed to trim until a calibration has finished since reset |
 | hold_l | output | 1 | 1 holds the coarse level, 0 tracks |
-| valid | output | 1 | high for one cycle after each conversion |
-| trim | output | 6 | trim code to the trim DAC |
+| valid | output | 1 | high for one cycle after each conversion, calibration conversions included |
+| cal_busy | output | 1 | high while calibrating |
+| trim | output | 6 | trim code to the trim DAC: trim_in, the code under test while calibrating, then the code found |
+| dither | output | 4 | dither index for the bench's calibration level, 62.5 uV a step, 0 outside the forced pairs |
 | code | output | 10 | code of the last conversion |
 | cds | output | 10 | reset code minus the last signal code, clipped to 0 .. 1023 |
 
@@ -165,6 +168,60 @@ In the benches, Verilator co-simulates the controller inside ngspice through d_c
 (`rtl/column_controller_cosim.v` gives it one input vector and one output vector). Its
 outputs reach the analog blocks through the sg13_lv drive buffers, and the comparator
 reaches it from the down-shifter.
+
+### Calibration
+
+While `cal_busy` is high the bench must hold the pixel at the calibration level plus
+`dither` x 62.5 uV. The search converts once normally, then forces pairs of holds at step k
+and k + 1 (hold_l rises at the falling edge of cycle k whatever comp shows). It picks k from
+the first code so that the forced hold at k predicts a fine count of 5 to 36. Each pass
+converts `PAIRS` pairs (64 by default) with the dither index stepping from pair to pair, and
+sums F(k + 1) - F(k). Passes 0 to 5 set trim bits 5 to 0 in turn and keep a bit when the sum
+exceeds 32 x `PAIRS` or when a forced conversion did not trip. A seventh pass measures the
+code on the other side of the crossing from the sixth pass's code and keeps whichever sum
+lies closer to 32 x `PAIRS`. With 64 pairs the search takes 1 + 14 x 64 conversions, about
+86,000 cycles (2.2 ms).
+
+The forced pair only works while the first residue, as the comparator sees it, lies between
+about +2 and +21 mV. Below that range the comparator is low when the fine ramp starts and
+cannot rise within the 12.5 ns before the first fine sample, so F reads 0. Above it the hold
+at k + 1 does not trip within the 64 fine cycles. Place the calibration level 14 mV below
+step 14 (0.964 V) so that the window is centred for a pedestal of about -2 mV. The window
+is 20 mV wide, so comparator offsets within about 10 mV either way are calibrated and
+offsets of 12 mV are not (see the model tests).
+
+### Model
+
+`model/` holds a real-number model of the column for Icarus, which the controller drives
+through its own ports. `column_sources.sv` makes the clock, the staircase, the fine ramp and
+the pixel with dither. `column_model.sv` holds the sampler (it tracks, then holds at V(k) plus
+the step's pedestal and a kT/C draw) and the comparator (the coarse decision rises 12.5 ns x
+`decision_mv` / overdrive after a step, and the fine trip falls `fine_delay_ns` after the
+ramp reaches VREF - u(r, trim)). Its parameter file has one `NAME VALUE...` line each:
+
+| Name | Values |
+|---|---|
+| corner | the corner's name |
+| seed | noise seed, replaced by `+seed=N` |
+| offset_mv | comparator offset at the coarse decision |
+| decision_mv | overdrive that decides in exactly 12.5 ns |
+| fine_delay_ns | comparator delay at the fine slope |
+| noise_uv, ktc_uv | comparator noise at each decision and kT/C at each hold, off with `+noise=0` |
+| pedestal_mv | 32 values, the held level at the fine trip minus V(k) |
+| residue_mv | the residue grid of the fine table, ascending |
+| fine_mv | 64 lines, a trim code and the fine input below VREF at the static trip at each residue |
+
+A missing, empty or garbled file, a missing name, a wrong count or a value out of range stops
+the model with a message. Run the search on a parameter file with
+
+```
+tclsh scripts/calibrate.tcl --parameters FILE --level 964 --seed 1 --noise on --run /tmp/run
+```
+
+It prints each pass's sum, the code found, and the model's boundary error without noise at
+steps 1, 14 and 29 (pixel 14 mV below each step, holds forced at s and s + 1, error from the
+interpolated trip times) at the code found and at the mid code 32. `make test-model` runs the
+model's tests, and `make noise-budget` repeats the search over 40 fixed seeds.
 
 ### Benches
 
