@@ -10,9 +10,11 @@
 .param period=25n
 .param first=200n
 .param span={96*period}
-.param tend={first + 6*span + 3*period}
+.param tend={first + conversions*span + 3*period}
 
-* three boundaries, each with the pixel 14 mV below step k and the hold forced at k and k+1
+* Three boundaries, each with the pixel 14 mV below step k and the hold
+* forced at k and k+1. The middle one comes first, so that a run of two
+* conversions serves the calibration alone.
 .param step_bottom=1
 .param step_middle=14
 .param step_top=29
@@ -29,10 +31,9 @@
 .csparam span={span}
 .csparam period={period}
 .csparam tend={tend}
+.csparam conversions={conversions}
 
-* Fine trim code from one source, so that a dc sweep can step every code.
-* Each bit is the code's binary digit scaled to VDDL.
-.func digit(c, weight) {floor((c + 0.5)/weight) - 2*floor((c + 0.5)/(2*weight))}
+* fine trim code from one source, so that a dc sweep can step every code
 vcode code 0 {trim_code}
 bt0 t0 0 v = {vddl}*digit(v(code), 1)
 bt1 t1 0 v = {vddl}*digit(v(code), 2)
@@ -70,13 +71,13 @@ rservo servo 0 1e9 noisy=0
 .func hold_off(n) {first + n*span + 95.5*period}
 vhold hold_logic 0 pwl(
 + 0 0
-+ {hold_on(0, step_bottom)} 0 {hold_on(0, step_bottom) + 200p} {vddl}
++ {hold_on(0, step_middle)} 0 {hold_on(0, step_middle) + 200p} {vddl}
 + {hold_off(0)} {vddl} {hold_off(0) + 200p} 0
-+ {hold_on(1, step_bottom + 1)} 0 {hold_on(1, step_bottom + 1) + 200p} {vddl}
++ {hold_on(1, step_middle + 1)} 0 {hold_on(1, step_middle + 1) + 200p} {vddl}
 + {hold_off(1)} {vddl} {hold_off(1) + 200p} 0
-+ {hold_on(2, step_middle)} 0 {hold_on(2, step_middle) + 200p} {vddl}
++ {hold_on(2, step_bottom)} 0 {hold_on(2, step_bottom) + 200p} {vddl}
 + {hold_off(2)} {vddl} {hold_off(2) + 200p} 0
-+ {hold_on(3, step_middle + 1)} 0 {hold_on(3, step_middle + 1) + 200p} {vddl}
++ {hold_on(3, step_bottom + 1)} 0 {hold_on(3, step_bottom + 1) + 200p} {vddl}
 + {hold_off(3)} {vddl} {hold_off(3) + 200p} 0
 + {hold_on(4, step_top)} 0 {hold_on(4, step_top) + 200p} {vddl}
 + {hold_off(4)} {vddl} {hold_off(4) + 200p} 0
@@ -89,9 +90,9 @@ xbuffer_hold vddl vss hold_logic hold_l drive_buffer
 * pair starts, and the static mode holds the middle level. The source
 * resistors are noiseless, so .noise holds the column's own noise.
 vpixel pixel_source 0 dc {level_middle} ac 1 pwl(
-+ 0 {level_bottom}
-+ {first + 2*span - 4n} {level_bottom} {first + 2*span - 2n} {level_middle}
-+ {first + 4*span - 4n} {level_middle} {first + 4*span - 2n} {level_top}
++ 0 {level_middle}
++ {first + 2*span - 4n} {level_middle} {first + 2*span - 2n} {level_bottom}
++ {first + 4*span - 4n} {level_bottom} {first + 4*span - 2n} {level_top}
 + )
 rpixel pixel_source pix 2k noisy=0
 

@@ -52,20 +52,20 @@ if characterise > 0
   echo "output_noise_v $&onoise_total" >> static.txt
 end
 
-* forced holds at the run's code
+* forced holds at the run's code, the middle pair first
 alter vmode dc = 0
 alter gservo gain = 0
 alter vcode dc = $&trim_code
 tran 0.1n $&tend 0 0.5n
 echo "period $&period" > plan.txt
 let index = 0
-while index < 6
+while index < conversions
   let pair = floor(index/2)
-  let step = step_bottom + (index - 2*pair)
-  let level = level_bottom
+  let step = step_middle + (index - 2*pair)
+  let level = level_middle
   if pair = 1
-    let step = step_middle + (index - 2*pair)
-    let level = level_middle
+    let step = step_bottom + (index - 2*pair)
+    let level = level_bottom
   end
   if pair = 2
     let step = step_top + (index - 2*pair)

@@ -5,17 +5,16 @@
 * clock and control
 vclk clk 0 pulse(0 {vddl} 0 200p 200p 12.3n {period})
 vrst rst_n 0 pwl(0 0 110n 0 110.2n {vddl})
-vtrim_in0 trim_in0 0 0
-vtrim_in1 trim_in1 0 0
-vtrim_in2 trim_in2 0 0
-vtrim_in3 trim_in3 0 0
-vtrim_in4 trim_in4 0 0
-vtrim_in5 trim_in5 0 {vddl}
+vtrim_in0 trim_in0 0 {vddl*digit(trim_code, 1)}
+vtrim_in1 trim_in1 0 {vddl*digit(trim_code, 2)}
+vtrim_in2 trim_in2 0 {vddl*digit(trim_code, 4)}
+vtrim_in3 trim_in3 0 {vddl*digit(trim_code, 8)}
+vtrim_in4 trim_in4 0 {vddl*digit(trim_code, 16)}
+vtrim_in5 trim_in5 0 {vddl*digit(trim_code, 32)}
 
 * controller, co-simulated, outputs buffered into the column
 xcontroller clk rst_n start sample_reset 0 comp trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
-+ hold_logic valid cal_busy trim_logic0 trim_logic1 trim_logic2 trim_logic3 trim_logic4 trim_logic5
-+ dither_0 dither_1 dither_2 dither_3
++ hold_logic valid trim_logic0 trim_logic1 trim_logic2 trim_logic3 trim_logic4 trim_logic5
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9
 + cds_0 cds_1 cds_2 cds_3 cds_4 cds_5 cds_6 cds_7 cds_8 cds_9 controller vddl={vddl}
 xbuffer_hold vddl vss hold_logic hold_l drive_buffer

@@ -3,12 +3,12 @@
 * The deck itself must carry the model line, with $ROOT in its own text:
 * .model controller_model d_cosim simulation="$ROOT/build/cosim/column_controller_cosim.so" delay=100p
 *
-* hold_l and trim0..5 leave at 0/vddl for the sg13_lv buffers. valid, cal_busy,
-* dither_*, code_* and cds_* leave at 0/1 V for measurement only.
+* hold_l and trim0..5 leave at 0/vddl for the sg13_lv buffers. valid, code_*
+* and cds_* leave at 0/1 V for measurement only.
 
 .subckt controller clk rst_n start sample_reset cal comp
 + trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
-+ hold_l valid cal_busy trim0 trim1 trim2 trim3 trim4 trim5 dither_0 dither_1 dither_2 dither_3
++ hold_l valid trim0 trim1 trim2 trim3 trim4 trim5
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9
 + cds_0 cds_1 cds_2 cds_3 cds_4 cds_5 cds_6 cds_7 cds_8 cds_9
 + params: vddl=1.2
@@ -24,8 +24,7 @@ a_inputs [clk rst_n start sample_reset cal comp trim_in0 trim_in1 trim_in2 trim_
 a_core [d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_comp d_cal d_sample_reset d_start d_rst_n d_clk]
 + [d_cds_9 d_cds_8 d_cds_7 d_cds_6 d_cds_5 d_cds_4 d_cds_3 d_cds_2 d_cds_1 d_cds_0
 + d_code_9 d_code_8 d_code_7 d_code_6 d_code_5 d_code_4 d_code_3 d_code_2 d_code_1 d_code_0
-+ d_dither_3 d_dither_2 d_dither_1 d_dither_0
-+ d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal_busy d_valid d_hold_l]
++ d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_valid d_hold_l]
 + controller_model
 
 * drive outputs
@@ -35,9 +34,9 @@ a_drive [d_hold_l d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5]
 + input_load=1e-15 t_rise=100p t_fall=100p)
 
 * measurement outputs
-a_measure [d_valid d_cal_busy d_dither_0 d_dither_1 d_dither_2 d_dither_3 d_code_0 d_code_1 d_code_2 d_code_3 d_code_4 d_code_5 d_code_6 d_code_7 d_code_8 d_code_9
+a_measure [d_valid d_code_0 d_code_1 d_code_2 d_code_3 d_code_4 d_code_5 d_code_6 d_code_7 d_code_8 d_code_9
 + d_cds_0 d_cds_1 d_cds_2 d_cds_3 d_cds_4 d_cds_5 d_cds_6 d_cds_7 d_cds_8 d_cds_9]
-+ [valid cal_busy dither_0 dither_1 dither_2 dither_3 code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9
++ [valid code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9
 + cds_0 cds_1 cds_2 cds_3 cds_4 cds_5 cds_6 cds_7 cds_8 cds_9] measure_bridge
 .model measure_bridge dac_bridge (out_low=0 out_high=1 out_undef=0.5
 + input_load=1e-15 t_rise=100p t_fall=100p)

@@ -14,3 +14,6 @@ vbt1 bt1 0 0
 vbt2 bt2 0 0
 vbt3 bt3 0 0
 vbt4 bt4 0 {vddl}
+
+* binary digit of a trim code, 0 or 1
+.func digit(c, weight) {floor((c + 0.5)/weight) - 2*floor((c + 0.5)/(2*weight))}

@@ -18,10 +18,13 @@ namespace eval ::measure::characterise {
 }
 
 # Static trips and noise
-# Returns a dict of rise_offset_v, fall_offset_v, out1_trip_v,
-# noise_servo_error_v, noise_gain and output_noise_v.
-proc ::measure::characterise::read_static {path} {
-    set expected {rise_offset_v fall_offset_v out1_trip_v noise_servo_error_v noise_gain output_noise_v}
+# Returns a dict of the expected names: by default rise_offset_v,
+# fall_offset_v, out1_trip_v, noise_servo_error_v, noise_gain and
+# output_noise_v, as the characterisation writes them.
+proc ::measure::characterise::read_static {path {expected {}}} {
+    if {[llength $expected] == 0} {
+        set expected {rise_offset_v fall_offset_v out1_trip_v noise_servo_error_v noise_gain output_noise_v}
+    }
     set result [dict create]
     foreach {line_number fields} [::measure::plan::lines $path] {
         set where "$path:$line_number"
@@ -45,6 +48,9 @@ proc ::measure::characterise::read_static {path} {
 
     # Check the servo and the gain
     variable servo_error_limit
+    if {![dict exists $result noise_gain]} {
+        return $result
+    }
     if {abs([dict get $result noise_servo_error_v]) > $servo_error_limit} {
         error "$path: the servo missed its target by [dict get $result noise_servo_error_v] V in .noise"
     }

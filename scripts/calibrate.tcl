@@ -64,8 +64,10 @@ proc ::calibrate::options {arguments} {
     }
     variable ::root
     set run [dict get $options run]
-    if {$run eq $::root || [string first "$::root/" "$run/"] == 0} {
-        error "run folder $run lies inside the source tree"
+    set build [file join $::root build]
+    if {($run eq $::root || [string first "$::root/" "$run/"] == 0)
+        && [string first "$build/" "$run/"] != 0} {
+        error "run folder $run lies inside the source tree, outside build"
     }
     return $options
 }

@@ -111,7 +111,17 @@ test characterise-1.6 {a missing file fails} -body {
     ::measure::characterise::read_static $folder/none.txt
 } -returnCodes error -match glob -result {*file not found}
 
-test characterise-1.7 {kT/C of 200 fF at 27 and 85 C} -body {
+test characterise-1.7 {a file with only the names asked for} -body {
+    set path [write_text $folder/static.txt "rise_offset_v -0.0021\n"]
+    ::measure::characterise::read_static $path {rise_offset_v}
+} -result {rise_offset_v -0.0021}
+
+test characterise-1.8 {a file with only the rising trip is short of the characterisation's names} -body {
+    set path [write_text $folder/static.txt "rise_offset_v -0.0021\n"]
+    ::measure::characterise::read_static $path
+} -returnCodes error -match glob -result {*fall_offset_v missing}
+
+test characterise-1.9 {kT/C of 200 fF at 27 and 85 C} -body {
     list [rounded [::measure::characterise::ktc_uv 27] 1] [rounded [::measure::characterise::ktc_uv 85] 1]
 } -result {143.9 157.2}
 

@@ -88,11 +88,11 @@ test inputs-1.unknown {an unknown name stops the model} -body {
 gain_mv 3}]
 } -match glob -result {1 {*unknown name 'gain_mv'*}}
 
-test inputs-2.driver {the driver fails on a missing file and on a run folder in the tree} -body {
+test inputs-2.driver {the driver fails on a missing file and on a run folder among the sources} -body {
     set missing [calibrate [list --parameters [file join $folder absent.txt] --level 964 \
                                 --seed 1 --noise off --run [file join $folder driver]]]
     set inside [calibrate [list --parameters $good --level 964 --seed 1 --noise off \
-                               --run [file join $project_root build model_run]]]
+                               --run [file join $project_root model run]]]
     list [dict get $missing status] [dict get $inside status]
 } -result {1 1}
 

@@ -1,0 +1,80 @@
+# Column bench at the trim code that the search finds
+#
+# Usage: tclsh scripts/calibrated_bench.tcl DECK POST
+# DECK is a column deck that takes the trim code as the parameter trim_code,
+# and POST the script that reads the figures from its run folder.
+
+source [file join [file dirname [file normalize [info script]]] calibration_support.tcl]
+set ::calibration::script calibrated_bench
+
+# Parameters that the run's header sets
+proc header_parameters {} {
+    set channel [open [::calibration::setting SIGNOFF_HEADER] r]
+    set names {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    close $channel
+    return $names
+}
+
+# Deck text after its title line, with $ROOT in place
+# A parameter that the header sets, such as a level given with --at, drops
+# the deck's own default for it, as signoff does for a plain deck.
+proc deck_body {path} {
+    global root
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set channel [open $path r]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set given [header_parameters]
+    set kept {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]
+            && [string tolower $name] in $given} {
+            lappend kept "* $line (set by the run's header)"
+            continue
+        }
+        lappend kept $line
+    }
+    return [string map [list {$ROOT} $root] [join $kept \n]]
+}
+
+::measure::post::main calibrated_bench {
+    if {[llength $argv] != 2} {
+        error "usage: calibrated_bench.tcl DECK POST"
+    }
+    lassign $argv deck post
+    set deck [file join $root $deck]
+    set post [file join $root $post]
+    if {![file isfile $post]} {
+        error "$post not found"
+    }
+    set folder [::measure::post::run_folder]
+
+    # Characterise and search, with the middle pair of forced holds alone
+    set characterised [::calibration::characterise $folder 2]
+    set search [::calibration::search $folder [dict get $characterised parameters]]
+    set code [dict get $search code]
+
+    # Run the bench at the found code, then its figures
+    set body ".param trim_code=$code\n[deck_body $deck]"
+    ::calibration::run_deck $folder "[file tail $deck] at trim code $code" $body
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        set status [catch {exec [info nameofexecutable] $post 2>@1} output]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        array set ::env $saved
+    }
+    puts $output
+    if {$status} {
+        error "[file tail $post] failed"
+    }
+    ::measure::post::figure trim_code $code %d
+}

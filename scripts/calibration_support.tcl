@@ -1,0 +1,183 @@
+# Characterisation and trim search for the calibrated benches
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {post plan wrdata trips characterise} {
+    source [file join $root measure $library.tcl]
+}
+
+namespace eval ::calibration {
+    variable script calibration
+    variable mid_code 32
+
+    # Calibration level, 14 mV below step 14, as the forced holds place the pixel
+    variable calibration_level_mv 964.0
+}
+
+proc ::calibration::progress {message} {
+    variable script
+    ::measure::post::progress $script $message
+}
+
+proc ::calibration::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Seed of the run's mismatch draw, 0 for the nominal run
+proc ::calibration::seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return 0
+}
+
+# Write ngspice's start-up file for a run folder
+proc ::calibration::write_spiceinit {folder} {
+    global root
+    set kit [file join [setting PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $kit $model.osdi]
+        if {![file isfile $path]} {
+            error "$path not found"
+        }
+        lappend lines "osdi '$path'"
+    }
+    lappend lines "setcs sourcepath = ( \$sourcepath '$root' )"
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Run a deck in its own folder with the run's models and cells
+# body holds the deck's lines after the includes of the header and netlist.
+proc ::calibration::run_deck {folder title body} {
+    file mkdir $folder
+    write_spiceinit $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* $title"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    progress "simulating $title in [file tail $folder]"
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
+        error "ngspice failed in $folder: $message (see [file join $folder run.log])"
+    }
+}
+
+# Run the boundary deck at a trim code
+# characterise is 1 to add the static trips, fine table and noise, and
+# conversions is 2 for the middle pair alone or 6 for all three pairs.
+proc ::calibration::boundary_deck {folder code characterise conversions} {
+    global root
+    set body [join [list \
+        ".include [file join $root analog column.spice]" \
+        ".param trim_code=$code" \
+        ".param characterise=$characterise" \
+        ".param conversions=$conversions" \
+        ".include [file join $root benches boundary_circuit.inc]" \
+        ".include [file join $root benches boundary_control.inc]"] \n]
+    run_deck $folder "boundary holds at trim code $code" $body
+}
+
+# Forced holds of one boundary run
+proc ::calibration::forced_holds {folder} {
+    set plan [::measure::trips::read_plan [file join $folder plan.txt]]
+    set columns [::measure::wrdata::read_columns [file join $folder trips.txt] {time comp xcol.hold}]
+    return [list $plan $columns]
+}
+
+proc ::calibration::report_pairs {label pairs} {
+    foreach pair $pairs {
+        progress [format "%s: step %d at %.6f V, codes %.3f and %.3f, error %+.3f LSB" \
+                      $label [dict get $pair step] [dict get $pair level] \
+                      [dict get $pair code_lower] [dict get $pair code_upper] [dict get $pair error]]
+    }
+}
+
+# Characterise the column at the mid code and write the model's parameters
+# Returns a dict: static (the static trips), untrimmed (the forced pairs at
+# the mid code) and parameters (the parameter file's path).
+proc ::calibration::characterise {folder conversions} {
+    variable mid_code
+    set run [file join $folder characterise]
+    boundary_deck $run $mid_code 1 $conversions
+    set static [::measure::characterise::read_static [file join $run static.txt]]
+    set table [::measure::characterise::read_fine_table [file join $run fine_table.txt]]
+    lassign [forced_holds $run] plan columns
+    set times [dict get $columns time]
+    set comp [dict get $columns comp]
+    set holds [::measure::characterise::holds $plan $times $comp [dict get $columns xcol.hold] $table $mid_code]
+    set untrimmed [::measure::trips::pairs $plan $times $comp]
+    report_pairs "mid code" $untrimmed
+
+    # Gather the model's parameters
+    set rise_offset_mv [expr {[dict get $static rise_offset_v] * 1000.0}]
+    set pedestals [dict create]
+    set delays {}
+    foreach hold $holds {
+        dict set pedestals [dict get $hold step] [dict get $hold pedestal_mv]
+        lappend delays [dict get $hold delay_ns]
+        progress [format "hold at step %d: pedestal %+.3f mV, residue %.3f mV, fine delay %.2f ns" \
+                      [dict get $hold step] [dict get $hold pedestal_mv] \
+                      [dict get $hold residue_mv] [dict get $hold delay_ns]]
+    }
+    set decision [::measure::characterise::decision_mv $plan $times $comp $rise_offset_mv]
+    set parameters [dict create corner [setting SIGNOFF_CORNER] seed [seed] \
+                        offset_mv [format %.4f $rise_offset_mv] \
+                        decision_mv [format %.3f $decision] \
+                        fine_delay_ns [format %.3f [::measure::plan::mean $delays]] \
+                        noise_uv [format %.1f [::measure::characterise::noise_uv $static]] \
+                        ktc_uv [format %.1f [::measure::characterise::ktc_uv [setting SIGNOFF_TEMP]]] \
+                        pedestal_mv [::measure::characterise::pedestal_table $pedestals]]
+    set path [::measure::characterise::write_parameters [file join $folder model_parameters.txt] \
+                  $parameters $table]
+    progress [format "offset %.3f mV, decision %.2f mV, fine delay %.2f ns, noise %.1f uV, parameters in %s" \
+                  $rise_offset_mv $decision [dict get $parameters fine_delay_ns] \
+                  [dict get $parameters noise_uv] [file tail $path]]
+    return [dict create static $static untrimmed $untrimmed parameters $path]
+}
+
+# Run the trim search on the model
+# Returns a dict with the found code under code, and the model's boundary
+# errors at the found and the mid code, each a dict from step to error,
+# under errors.
+proc ::calibration::search {folder parameter_file} {
+    global root
+    variable calibration_level_mv
+    variable mid_code
+    set run [file join $folder search]
+    set command [list [info nameofexecutable] [file join $root scripts calibrate.tcl] \
+                     --parameters $parameter_file --level $calibration_level_mv \
+                     --seed [seed] --noise on --run $run]
+    progress "searching on the model in [file tail $run]"
+    set failed [catch {exec {*}$command 2>@1} output]
+    set channel [open [file join $folder search.log] w]
+    puts $channel $output
+    close $channel
+    if {$failed} {
+        error "the search failed:\n$output"
+    }
+    if {![regexp -line {^found_trim = (\d+)$} $output -> found]} {
+        error "the search printed no found trim"
+    }
+    set result [dict create code $found]
+    foreach {name code} [list found $found mid $mid_code] {
+        set pattern "^calibrate: boundary error at trim $code: step 1 (\\S+), step 14 (\\S+), step 29 (\\S+) LSB\$"
+        if {![regexp -line $pattern $output -> bottom middle top]} {
+            error "the search printed no model boundary errors at trim $code"
+        }
+        dict set result errors $name [dict create 1 $bottom 14 $middle 29 $top]
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^pass \d+:} $line]} {
+            progress $line
+        }
+    }
+    progress "found trim code $found"
+    return $result
+}
