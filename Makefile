@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/column_controller_cosim.v rtl/column_controller.sv
 OXIDE_PROBES := build/column_oxide.inc build/sampler_oxide.inc
 BLOCKS := $(wildcard analog/*.spice)
 
-.PHONY: all cosim probes convert test test-measure test-model noise-budget signoff clean
+.PHONY: all cosim probes convert test test-measure test-model noise-budget boundary-seeds signoff clean
 
 all: cosim probes
 
@@ -41,6 +41,20 @@ build/sampler_oxide.inc: scripts/oxide_probes.tcl benches/sampler.sp $(BLOCKS)
 # Convert one reset and one signal level on the transistor column
 convert: all
 	$(SIGNOFF) sim signoff/column.toml convert --corner $(CORNER) --at signal=$(PIXEL)
+
+# Run the boundary bench over 30 seeds at each corner, outside CI, and record
+# every seed's figures, misses too, in doc/boundary_seeds.md
+SEED_COUNT ?= 30
+SEED_CORNERS ?= tt slow_cold fast_hot
+boundary-seeds: all
+	mkdir -p build/seeds
+	for corner in $(SEED_CORNERS); do \
+		$(SIGNOFF) sim signoff/column.toml boundary --corner $$corner --samples $(SEED_COUNT) \
+			--out build/seeds/$$corner > build/seeds/$$corner.log 2>&1; \
+		tail -n 5 build/seeds/$$corner.log; \
+	done
+	$(TCLSH) scripts/seed_table.tcl doc/boundary_seeds.md "make boundary-seeds" \
+		$(addprefix build/seeds/,$(SEED_CORNERS))
 
 test-measure:
 	$(TCLSH) tests/measure/all.tcl

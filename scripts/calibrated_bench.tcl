@@ -61,9 +61,18 @@ proc deck_body {path} {
     set search [::calibration::search $folder [dict get $characterised parameters]]
     set code [dict get $search code]
 
-    # Run the bench at the found code, then its figures
+    # Run the bench at the found code, and pass on the figures it prints
     set body ".param trim_code=$code\n[deck_body $deck]"
     ::calibration::run_deck $folder "[file tail $deck] at trim code $code" $body
+    set channel [open [file join $folder run.log] r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\w+ = \S+$} $line]} {
+            puts $line
+        }
+    }
+    close $channel
+
+    # Read the figures from its run folder
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $folder
     try {
