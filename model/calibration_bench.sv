@@ -20,6 +20,7 @@ module calibration_bench;
   logic       hold_l;
   logic       valid;
   logic       cal_busy;
+  logic       cal_error;
   logic [5:0] trim;
   logic [3:0] dither;
   logic [9:0] code;
@@ -44,7 +45,7 @@ module calibration_bench;
   column_controller #(.PAIRS(PAIRS)) controller (
     .clk(clk), .rst_n(rst_n), .start(start), .sample_reset(sample_reset), .cal(cal),
     .comp(comp), .trim_in(trim_in), .hold_l(hold_l), .valid(valid), .cal_busy(cal_busy),
-    .trim(trim), .dither(dither), .code(code), .cds(cds)
+    .cal_error(cal_error), .trim(trim), .dither(dither), .code(code), .cds(cds)
   );
 
   // Conversions seen at the ports
@@ -73,6 +74,7 @@ module calibration_bench;
   int sixth_distance;
   bit sixth_overrun;
   int expected_found;
+  bit expected_error;
   int first_step;
   bit cal_busy_seen;
 
@@ -134,15 +136,18 @@ module calibration_bench;
       sixth_code = expected_trial;
       sixth_distance = distance;
       sixth_overrun = overrun;
-      if (long_span && expected_trial == 63)
+      if (long_span && expected_trial == 63) begin
         expected_found = 63;
-      else
+        expected_error = overrun || distance > PAIRS / 2;
+      end else
         expected_trial = long_span ? expected_trial + 1 : expected_trial - 1;
     end else begin
       if (overrun || (!sixth_overrun && sixth_distance <= distance))
         expected_found = sixth_code;
       else
         expected_found = expected_trial;
+      if (expected_trial == 0 && !long_span && distance > PAIRS / 2)
+        expected_error = 1'b1;
     end
     pass++;
     pair = 0;
@@ -152,7 +157,7 @@ module calibration_bench;
 
   // Check every output for unknown bits
   task automatic check_known(input string when);
-    if ((^{hold_l, valid, cal_busy, trim, dither, code, cds}) === 1'bx)
+    if ((^{hold_l, valid, cal_busy, cal_error, trim, dither, code, cds}) === 1'bx)
       fail($sformatf("unknown output %s: hold_l %b valid %b cal_busy %b trim %b dither %b code %b cds %b",
                      when, hold_l, valid, cal_busy, trim, dither, code, cds));
   endtask
@@ -210,9 +215,15 @@ module calibration_bench;
     // Compare the found code with the rebuilt search
     if (pass != 7 && !(pass == 6 && expected_found == 63))
       fail($sformatf("%0d passes seen", pass));
-    if (trim != expected_found)
+    if (cal_error !== expected_error)
+      fail($sformatf("cal_error %b after calibration, the passes give %b", cal_error, expected_error));
+    if (!expected_error && trim != expected_found)
       fail($sformatf("trim %0d after calibration, the passes give %0d", trim, expected_found));
+    if (expected_error && trim != trim_in)
+      fail($sformatf("trim %0d after a failed calibration, trim_in is %0d", trim, trim_in));
     $display("first step %0d", lower_step);
+    $display("search ended at trim %0d", expected_found);
+    $display("calibration error %0d", cal_error);
     $display("found trim %0d", trim);
     $display("cycles %0d", $rtoi(cycles + 0.5));
     $display("failures %0d", failures);

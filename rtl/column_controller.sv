@@ -15,6 +15,7 @@ module column_controller #(
   output logic       hold_l,
   output logic       valid,
   output logic       cal_busy,
+  output logic       cal_error,
   output logic [5:0] trim,
   output logic [3:0] dither,
   output logic [9:0] code,
@@ -34,6 +35,7 @@ module column_controller #(
   localparam int PAIR_BITS = $clog2(PAIRS);
   localparam int SUM_BITS = $clog2(PAIRS * 64) + 2;
   localparam logic signed [SUM_BITS-1:0] SPAN_TARGET = SUM_BITS'(32 * PAIRS);
+  localparam logic [SUM_BITS-1:0] HALF_LSB_SUM = SUM_BITS'(PAIRS / 2);
   localparam logic [PAIR_BITS-1:0] LAST_PAIR = PAIR_BITS'(PAIRS - 1);
   localparam logic [2:0] LAST_SEARCH_PASS = 3'd5;
   localparam logic [5:0] MID_TRIM = 6'd32;
@@ -49,6 +51,7 @@ module column_controller #(
   localparam logic [9:0] FIRST_STEP_BIAS = 10'd4;
 
   logic       busy;
+  logic       armed;
   logic [6:0] cycle;
   logic       reset_pass;
   logic [4:0] coarse_step;
@@ -184,6 +187,7 @@ module column_controller #(
     if (!rst_n) begin
       cal_busy <= 1'b0;
       cal_done <= 1'b0;
+      cal_error <= 1'b0;
       first_conversion <= 1'b0;
       upper <= 1'b0;
       pass <= 3'd0;
@@ -199,6 +203,8 @@ module column_controller #(
       sixth_overrun <= 1'b0;
     end else if (cal_begin) begin
       cal_busy <= 1'b1;
+      cal_done <= 1'b0;
+      cal_error <= 1'b0;
       first_conversion <= 1'b1;
       upper <= 1'b0;
       pass <= 3'd0;
@@ -237,20 +243,29 @@ module column_controller #(
           sixth_distance <= pass_distance;
           sixth_overrun <= pass_overrun;
 
-          // Measure the code across the crossing from this one
+          // Measure the code across the crossing from this one. A span still
+          // long at the top code by more than half an LSB has run out of trim
+          // range, so the column keeps trim_in and flags the error.
           if (span_long && trial == TOP_TRIM) begin
             found <= TOP_TRIM;
             cal_busy <= 1'b0;
-            cal_done <= 1'b1;
+            if (pass_overrun || pass_distance > HALF_LSB_SUM)
+              cal_error <= 1'b1;
+            else
+              cal_done <= 1'b1;
           end else begin
             trial <= span_long ? trial + 6'd1 : trial - 6'd1;
           end
 
-        // Keep the code whose sum lies closer to the target
+        // Keep the code whose sum lies closer to the target. A span still
+        // short at code 0 by more than half an LSB has run out of trim range.
         end else begin
           found <= sixth_closer ? sixth_code : trial;
           cal_busy <= 1'b0;
-          cal_done <= 1'b1;
+          if (trial == 6'd0 && !span_long && pass_distance > HALF_LSB_SUM)
+            cal_error <= 1'b1;
+          else
+            cal_done <= 1'b1;
         end
       end
     end
@@ -259,22 +274,28 @@ module column_controller #(
   // Sample the comparator on the falling edge
   // hold_l doubles as the coarse decision flag, because it rises only with the
   // first trip and falls only after the last fine sample. A forced hold rises
-  // on its step whatever comp shows.
+  // on its step whatever comp shows, and can leave comp low when the fine
+  // ramp starts, so a forced conversion counts only once comp has been seen
+  // high in the fine phase.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold_l <= 1'b0;
       coarse_step <= 5'd0;
       fine_count <= NO_FINE_TRIP;
+      armed <= 1'b0;
     end else if (busy) begin
       if (coarse_phase) begin
         fine_count <= NO_FINE_TRIP;
+        armed <= !forced;
         if (!hold_l && (forced ? cycle[4:0] == forced_step + {4'd0, upper}
                                : (comp || cycle == LAST_COARSE_CYCLE))) begin
           coarse_step <= cycle[4:0];
           hold_l <= 1'b1;
         end
       end else begin
-        if (fine_count == NO_FINE_TRIP && !comp)
+        if (comp)
+          armed <= 1'b1;
+        if (fine_count == NO_FINE_TRIP && !comp && armed)
           fine_count <= cycle - FIRST_FINE_CYCLE;
         if (cycle == LAST_CYCLE)
           hold_l <= 1'b0;

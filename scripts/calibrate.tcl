@@ -111,7 +111,7 @@ proc ::calibrate::search {options} {
     set started [clock milliseconds]
     set output [run_tool [dict get $options run] [list $vvp -n calibration.vvp \
         +parameters=[dict get $options parameters] +level_mv=[dict get $options level] \
-        +seed=[dict get $options seed] +noise=$noise]]
+        +seed=[dict get $options seed] +noise=$noise +trim_in=$::calibrate::mid_trim]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set passes {}
     foreach line [split $output \n] {
@@ -123,6 +123,12 @@ proc ::calibrate::search {options} {
     }
     if {![regexp -line {^found trim (\d+)$} $output -> found]} {
         error "the calibration bench printed no found trim"
+    }
+    if {![regexp -line {^calibration error ([01])$} $output -> failed]} {
+        error "the calibration bench printed no calibration error flag"
+    }
+    if {![regexp -line {^search ended at trim (\d+)$} $output -> ended]} {
+        error "the calibration bench printed no end of the search"
     }
     if {![regexp -line {^first step (\d+)$} $output -> first_step]} {
         error "the calibration bench printed no first step"
@@ -136,7 +142,7 @@ proc ::calibrate::search {options} {
     if {[llength $passes] < 6} {
         error "the calibration bench printed [llength $passes] passes"
     }
-    return [dict create found $found passes $passes first_step $first_step \
+    return [dict create found $found failed $failed ended $ended passes $passes first_step $first_step \
                 first_code $first_code first_held $first_held cycles $cycles seconds $seconds]
 }
 
@@ -191,7 +197,11 @@ proc ::calibrate::main {arguments} {
                   [dict get $pass target] [dict get $pass overrun] [dict get $pass verdict]]
     }
     set found [dict get $search found]
+    if {[dict get $search failed]} {
+        progress "the search ran out of trim range at [dict get $search ended] and keeps trim_in"
+    }
     puts "found_trim = $found"
+    puts "cal_error = [dict get $search failed]"
     puts "first_step = [dict get $search first_step]"
     puts "cycles = [dict get $search cycles]"
     puts [format "search_seconds = %.2f" [dict get $search seconds]]

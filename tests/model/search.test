@@ -24,14 +24,20 @@ foreach {name span_mid step level} {
     } -result [list [::synthetic::best_code {*}[linear $span_mid $step]] 1]
 }
 
-test search-1.ends_low {a span short at every code ends at code 0} -body {
-    dict get [search_synthetic $folder short_everywhere 964.0 [linear 24.0 0.2]] found_trim
-} -result 0
+test search-1.ends_low {a span short at every code flags the error and keeps trim_in} -body {
+    set result [search_synthetic $folder short_everywhere 964.0 [linear 24.0 0.2]]
+    list [dict get $result found_trim] [dict get $result cal_error]
+} -result {32 1}
 
-test search-1.ends_high {a span long at every code ends at code 63, without a seventh pass} -body {
-    set result [search_synthetic $folder long_everywhere 964.0 [linear 38.5 0.2]]
-    list [dict get $result found_trim] [llength [dict get $result passes]]
-} -result {63 6}
+test search-1.bottom_crossing {a crossing between codes 0 and 1 ends at code 0 without an error} -body {
+    set result [search_synthetic $folder bottom_crossing 964.0 [linear 25.65 0.2]]
+    list [dict get $result found_trim] [dict get $result cal_error]
+} -result {0 0}
+
+test search-1.ends_high {a span long at every code flags the error after six passes and keeps trim_in} -body {
+    set result [search_synthetic $folder long_everywhere 964.0 [linear 37.0 0.1]]
+    list [dict get $result found_trim] [dict get $result cal_error] [llength [dict get $result passes]]
+} -result {32 1 6}
 
 test search-2.sums {each pass sums 16 dithered differences near 16 spans} -body {
     set result [search_synthetic $folder sums 964.0 [linear 36.72] {--pairs 16}]
