@@ -8,7 +8,7 @@ xbias vdda vss vddl iref bt0 bt1 bt2 bt3 bt4 tail_coarse pbias nbias vmid bias
 xtrim vdda vss vddl t0 t1 t2 t3 t4 t5 nbias pbias tail_fine trim_dac
 
 * hold path
-xsampler vdda vss vddl ramp_coarse hold_l hold vmid sampler
+xsampler vdda vss vddl ramp_coarse hold_l hold vmid pbias sampler
 
 * decision path
 xcomparator vdda vss pix hold ramp_fine vref tail_coarse tail_fine out1 comparator

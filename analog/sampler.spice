@@ -1,16 +1,26 @@
 * Coarse ramp sampler
 
-.subckt sampler vdda vss vddl ramp_coarse hold_l hold vmid
+.subckt sampler vdda vss vddl ramp_coarse hold_l hold vmid pbias
 
-* Gate-drive rail near 2.2 V at every corner. The switch NMOS has its bulk on
-* vss, so no gate may rise above 2.5 V, and the rail must not follow vdda up.
-* Two PMOS diodes in the lower leg lift the rail at slow_cold and hold it down
-* at fast_hot, which a plain divider of vdda cannot do.
-xrail_upper vdda drive_rail vss rhigh w=0.5u l=211u                          ; 0.64 of the resistance, 1.6 uA in the divider at tt
-xrail_lower drive_rail rail_foot vss rhigh w=0.5u l=119u                     ; 0.36 of the resistance sets the rail 0.36 of the way from the diodes to vdda
-xrail_diode_upper rail_foot rail_knee rail_knee rail_foot sg13_hv_pmos w=8u l=2u  ; PMOS unit in its own well, about 0.8 V at 1.6 uA
-xrail_diode_lower rail_knee vss vss rail_knee sg13_hv_pmos w=8u l=2u              ; same as the upper diode
-xrail_reservoir drive_rail vss cap_cmim w=36.5u l=36.5u                      ; 2 pF, each transition costs about 0.1 V of rail
+* Gate-drive rail near 2.27 V at every corner, from a PMOS source follower on
+* half VDDA. The switch NMOS has its bulk on vss, so no gate may rise above
+* 2.5 V. The follower's Vsg falls as VDDA rises at the corners, which keeps the
+* rail flat. Each transition draws about 125 fC from the rail, and the held
+* level follows the rail through the NMOS dummy, so the rail must settle
+* quickly. The first fine sample comes 50 ns after a hold at step 30.
+xrail_source drive_rail pbias vdda vdda sg13_hv_pmos w=8u l=2u                ; one pbias unit, 5 uA returns a transition's charge in about 25 ns
+xrail_follower vss rail_gate drive_rail drive_rail sg13_hv_pmos w=40u l=0.5u  ; rated length, wide for a low Vsg and a high gm at 5 uA
+xrail_reservoir drive_rail vss cap_cmim w=18u l=18u                           ; 0.5 pF, a 0.2 V droop that the follower brings back to 1 mV within about 100 ns
+
+* Follower gate at half VDDA. Four diodes in moderate inversion return the
+* gate within about 50 ns after the rail's droop couples into it through the
+* follower's well. A long-channel divider in strong inversion took over a
+* microsecond and moved the rail through the fine phase.
+xgate_top vdda gate_upper gate_upper vdda sg13_hv_pmos w=8u l=2u              ; PMOS unit, about 0.8 V and 1.6 uA at tt
+xgate_upper gate_upper rail_gate rail_gate gate_upper sg13_hv_pmos w=8u l=2u  ; same as the top diode
+xgate_lower rail_gate gate_lower gate_lower rail_gate sg13_hv_pmos w=8u l=2u  ; same as the top diode
+xgate_bottom gate_lower vss vss gate_lower sg13_hv_pmos w=8u l=2u             ; same as the top diode
+xgate_cap rail_gate vss cap_cmim w=18u l=18u                                 ; 0.5 pF against the follower's gate coupling
 
 * input complement
 xinput_p hold_b hold_l vddl vddl sg13_lv_pmos w=0.84u l=0.13u  ; twice the NMOS for equal edges
@@ -46,19 +56,21 @@ xdummy_p_delay_n dummy_p_mid track vss vss sg13_hv_nmos w=0.3u l=0.6u           
 xdummy_p_drive_p dummy_p_gate dummy_p_mid drive_rail drive_rail sg13_hv_pmos w=1u l=0.5u   ; drives the 4u dummy PMOS
 xdummy_p_drive_n dummy_p_gate dummy_p_mid vss vss sg13_hv_nmos w=0.5u l=0.6u               ; half the PMOS
 
-* Transmission gate. The PMOS well sits on vmid, above the 1.55 V top of the
-* range, so its threshold stays low enough to overlap the NMOS at mid-range.
-xswitch_n ramp_coarse track hold vss sg13_hv_nmos w=4u l=0.6u      ; rated length, on resistance below 4 kOhm at slow_cold
-xswitch_p ramp_coarse hold_up hold vmid sg13_hv_pmos w=8u l=0.5u   ; rated length, twice the NMOS for its mobility
+* Transmission gate. The PMOS wells sit on the drive rail, whose follower
+* settles their coupling from the switch gates within about 100 ns at every
+* corner. On vmid the wells took over a microsecond to settle and moved the
+* held level through the fine phase.
+xswitch_n ramp_coarse track hold vss sg13_hv_nmos w=4u l=0.6u      ; rated length, the gate stays near 8 kOhm at slow_cold with the PMOS well on the rail
+xswitch_p ramp_coarse hold_up hold drive_rail sg13_hv_pmos w=8u l=0.5u  ; rated length, twice the NMOS for its mobility
 
 * half-size dummies on the hold side
 xdummy_n hold dummy_n_gate hold vss sg13_hv_nmos w=2u l=0.6u   ; half the switch NMOS, its hold-side share of the channel
-xdummy_p hold dummy_p_gate hold vmid sg13_hv_pmos w=4u l=0.5u  ; half the switch PMOS
+xdummy_p hold dummy_p_gate hold drive_rail sg13_hv_pmos w=4u l=0.5u  ; half the switch PMOS
 
 * Capacitors. The ramp side gets the same capacitance as the hold side, so the
 * switch channel splits its charge evenly when it opens and the half-size
 * dummies cancel it. Without it the hold side took about 70%.
-xwell_cap vmid vss cap_cmim w=18u l=18u             ; 0.5 pF holds vmid within 40 mV while the switch wells couple
 xramp_cap ramp_coarse vss cap_cmim w=12.9u l=12.9u  ; 250 fF, the hold capacitor plus the 50 fF comparator load
 xhold_cap hold vss cap_cmim w=11.5u l=11.5u         ; 200 fF at 1.5 fF/um2 plus the edge term
+xvmid_cap vmid vss cap_cmim w=18u l=18u             ; 0.5 pF holds vmid while the shifter cascodes couple
 .ends sampler

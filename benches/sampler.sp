@@ -1,6 +1,50 @@
-* Sampler pedestal, on resistance and oxide stress
+* Sampler pedestal, drift, on resistance and oxide stress
 
 .include analog/column.spice
+
+* conversion timing, as the controller spaces it
+.param period=25n
+.param first=250n
+.param span={96*period}
+.param tend={first + 9*span}
+.csparam first={first}
+.csparam span={span}
+.csparam period={period}
+.csparam tend={tend}
+
+* Held step of each conversion. Conversions 2, 5 and 8 measure the drift, the
+* others the pedestal at the fine trip, in pairs of adjacent steps.
+.param step0=0
+.param step1=1
+.param step2=1
+.param step3=14
+.param step4=15
+.param step5=15
+.param step6=30
+.param step7=31
+.param step8=30
+.csparam step0={step0}
+.csparam step1={step1}
+.csparam step2={step2}
+.csparam step3={step3}
+.csparam step4={step4}
+.csparam step5={step5}
+.csparam step6={step6}
+.csparam step7={step7}
+.csparam step8={step8}
+
+* Pixel 14 mV below each held step, so that the fine ramp trips 500 to 650 ns
+* into the fine phase. In the drift conversions the fine input instead runs
+* 0.3 V below its ramp, which holds the fine pair fully switched to the mirror
+* side from the start, so the comparator stays tripped through every fine
+* cycle and cannot kick the hold node. Its mirror node still rises by about
+* 1 mV at fast_hot as the fine input falls, and that reaches the hold node
+* through the coarse device, so it is part of the figure. An offset above the
+* ramp would not do, because out1 then rises into the coarse pair's triode
+* region and moves its common source with the fine input.
+.param trip_residue=0.014
+.param drift_offset=-0.3
+.func level(k) {0.53 + 0.032*k}
 
 * supplies, reference and bias at trim code 16
 vvdda vdda 0 {vdd}
@@ -15,6 +59,26 @@ vbt2 bt2 0 0
 vbt3 bt3 0 0
 vbt4 bt4 0 {vddl}
 
+* Ramps through their 1 kOhm source impedance, as in the column benches. The
+* staircase has a source of its own in series for the on resistance sweep.
+.func cycle(t) {t/period - 96*floor(t/span)}
+.func stair(c) {c < 1 ? 31*(1 - min(1, c/0.02)) : min(31, floor(c) - 1 + min(1, (c - floor(c))/0.02))}
+.func fall(c) {c < 0.02 ? -0.05472*(1 - c/0.02) : (c < 32 ? 0 : 0.008*min(1, (c - 32)/0.02) - 0.00098*(c - 32))}
+bcoarse stair_source 0 v = 0.53 + 0.032*stair(cycle(max(time - first, 0)))
+vsweep coarse_source stair_source 0
+rcoarse coarse_source ramp_coarse 1k
+bfine fine_ramp 0 v = 1.0 + fall(cycle(max(time - first, 0)))
+rfine fine_source ramp_fine 1k
+
+* fine input offset of the drift conversions; inputs change 4 ns before a conversion
+.func input_change(n) {first + n*span - 4n}
+vdrift fine_source fine_ramp pwl(
++ 0 0
++ {input_change(2)} 0 {input_change(2) + 2n} {drift_offset} {input_change(3)} {drift_offset} {input_change(3) + 2n} 0
++ {input_change(5)} 0 {input_change(5) + 2n} {drift_offset} {input_change(6)} {drift_offset} {input_change(6) + 2n} 0
++ {input_change(8)} 0 {input_change(8) + 2n} {drift_offset}
++ )
+
 * fine trim at code 32
 vt0 t0 0 0
 vt1 t1 0 0
@@ -23,61 +87,42 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vddl}
 
-* Staircase through 1 kOhm. Each level is reached by a 32 mV step and held
-* 12.5 ns after it. The staircase then steps on and rests at the 1.522 V top
-* through the fine phase, as in a conversion. The release comes 12.5 ns before
-* the drop to the next start, which is more than 1 V for the 0.5 and 0.53 V levels.
-vstair stair_source 0 pwl(
-+ 0n 1.522 50n 1.522 50.5n 1.468 75n 1.468 75.5n 1.5 100n 1.5
-+ 100.5n 1.532 225n 1.532 225.5n 0.468 250n 0.468 250.5n 0.5 275n 0.5
-+ 275.5n 0.532 287.5n 0.532 288n 1.522 400n 1.522 400.5n 0.968 425n 0.968
-+ 425.5n 1 450n 1 450.5n 1.032 462.5n 1.032 463n 1.522 575n 1.522
-+ 575.5n 0.498 600n 0.498 600.5n 0.53 625n 0.53 625.5n 0.562 637.5n 0.562
-+ 638n 1.522 750n 1.522 750.5n 0.53 775n 0.53 775.5n 0.562 800n 0.562
-+ 800.5n 0.594 812.5n 0.594 813n 1.522 925n 1.522 925.5n 0.562 950n 0.562
-+ 950.5n 0.594 975n 0.594 975.5n 0.626 987.5n 0.626 988n 1.522 1100n 1.522
-+ 1100.5n 0.946 1125n 0.946 1125.5n 0.978 1150n 0.978 1150.5n 1.01 1162.5n 1.01
-+ 1163n 1.522 1275n 1.522 1275.5n 0.978 1300n 0.978 1300.5n 1.01 1325n 1.01
-+ 1325.5n 1.042 1337.5n 1.042 1338n 1.522 1450n 1.522 1450.5n 1.458 1475n 1.458
-+ 1475.5n 1.49 1500n 1.49 1500.5n 1.522 1625n 1.522 1625.5n 1.49 1650n 1.49
-+ 1650.5n 1.522 1675n 1.522 1675.5n 1.55)
-vsweep coarse_source stair_source 0
-rcoarse coarse_source ramp_coarse 1k
-
-* hold control, VDDL logic through the drive buffer
+* Hold on the falling edge of cycle k, release on that of cycle 95. The first
+* hold and release only put a release transition ahead of conversion 0.
+.func hold_on(n, k) {first + n*span + (k + 0.5)*period}
+.func hold_off(n) {first + n*span + 95.5*period}
 vhold hold_logic 0 pwl(
-+ 0n 0 87.5n 0 87.7n {vddl} 212.5n {vddl} 212.7n 0 262.5n 0
-+ 262.7n {vddl} 387.5n {vddl} 387.7n 0 437.5n 0 437.7n {vddl} 562.5n {vddl}
-+ 562.7n 0 612.5n 0 612.7n {vddl} 737.5n {vddl} 737.7n 0 787.5n 0
-+ 787.7n {vddl} 912.5n {vddl} 912.7n 0 962.5n 0 962.7n {vddl} 1087.5n {vddl}
-+ 1087.7n 0 1137.5n 0 1137.7n {vddl} 1262.5n {vddl} 1262.7n 0 1312.5n 0
-+ 1312.7n {vddl} 1437.5n {vddl} 1437.7n 0 1487.5n 0 1487.7n {vddl} 1612.5n {vddl}
-+ 1612.7n 0 1662.5n 0 1662.7n {vddl} 1787.5n {vddl} 1787.7n 0)
++ 0 0 100n 0 100.2n {vddl} {hold_off(-1)} {vddl} {hold_off(-1) + 200p} 0
++ {hold_on(0, step0)} 0 {hold_on(0, step0) + 200p} {vddl} {hold_off(0)} {vddl} {hold_off(0) + 200p} 0
++ {hold_on(1, step1)} 0 {hold_on(1, step1) + 200p} {vddl} {hold_off(1)} {vddl} {hold_off(1) + 200p} 0
++ {hold_on(2, step2)} 0 {hold_on(2, step2) + 200p} {vddl} {hold_off(2)} {vddl} {hold_off(2) + 200p} 0
++ {hold_on(3, step3)} 0 {hold_on(3, step3) + 200p} {vddl} {hold_off(3)} {vddl} {hold_off(3) + 200p} 0
++ {hold_on(4, step4)} 0 {hold_on(4, step4) + 200p} {vddl} {hold_off(4)} {vddl} {hold_off(4) + 200p} 0
++ {hold_on(5, step5)} 0 {hold_on(5, step5) + 200p} {vddl} {hold_off(5)} {vddl} {hold_off(5) + 200p} 0
++ {hold_on(6, step6)} 0 {hold_on(6, step6) + 200p} {vddl} {hold_off(6)} {vddl} {hold_off(6) + 200p} 0
++ {hold_on(7, step7)} 0 {hold_on(7, step7) + 200p} {vddl} {hold_off(7)} {vddl} {hold_off(7) + 200p} 0
++ {hold_on(8, step8)} 0 {hold_on(8, step8) + 200p} {vddl} {hold_off(8)} {vddl} {hold_off(8) + 200p} 0
++ )
 xbuffer vddl vss hold_logic hold_l drive_buffer
 
-* Pixel 14 mV below each level, so the coarse pair is 14 mV off balance at the
-* hold. The fine input then starts 8 mV above the trip point and falls four
-* times faster than the fine ramp, to keep the bench short.
+* pixel source follower, 2 kOhm output
 vpixel pixel_source 0 pwl(
-+ 0n 1.486 212.5n 1.486 213n 0.486 387.5n 0.486 388n 0.986 562.5n 0.986
-+ 563n 0.516 737.5n 0.516 738n 0.548 912.5n 0.548 913n 0.58 1087.5n 0.58
-+ 1088n 0.964 1262.5n 0.964 1263n 0.996 1437.5n 0.996 1438n 1.476 1612.5n 1.476
-+ 1613n 1.508)
++ 0 {level(step0) - trip_residue}
++ {input_change(1)} {level(step0) - trip_residue} {input_change(1) + 2n} {level(step1) - trip_residue}
++ {input_change(2)} {level(step1) - trip_residue} {input_change(2) + 2n} {level(step2) - trip_residue}
++ {input_change(3)} {level(step2) - trip_residue} {input_change(3) + 2n} {level(step3) - trip_residue}
++ {input_change(4)} {level(step3) - trip_residue} {input_change(4) + 2n} {level(step4) - trip_residue}
++ {input_change(5)} {level(step4) - trip_residue} {input_change(5) + 2n} {level(step5) - trip_residue}
++ {input_change(6)} {level(step5) - trip_residue} {input_change(6) + 2n} {level(step6) - trip_residue}
++ {input_change(7)} {level(step6) - trip_residue} {input_change(7) + 2n} {level(step7) - trip_residue}
++ {input_change(8)} {level(step7) - trip_residue} {input_change(8) + 2n} {level(step8) - trip_residue}
++ )
 rpixel pixel_source pix 2k
-vfine fine_source 0 pwl(
-+ 0n 1 100n 1 100.5n 0.994 212.5n 0.9764 213n 1 275n 1
-+ 275.5n 0.994 387.5n 0.9764 388n 1 450n 1 450.5n 0.994 562.5n 0.9764
-+ 563n 1 625n 1 625.5n 0.994 737.5n 0.9764 738n 1 800n 1
-+ 800.5n 0.994 912.5n 0.9764 913n 1 975n 1 975.5n 0.994 1087.5n 0.9764
-+ 1088n 1 1150n 1 1150.5n 0.994 1262.5n 0.9764 1263n 1 1325n 1
-+ 1325.5n 0.994 1437.5n 0.9764 1438n 1 1500n 1 1500.5n 0.994 1612.5n 0.9764
-+ 1613n 1 1675n 1 1675.5n 0.994 1787.5n 0.9764 1788n 1)
-rfine fine_source ramp_fine 1k
 
 * bias, trim and sampler as in the column
 xbias vdda vss vddl iref bt0 bt1 bt2 bt3 bt4 tail_coarse pbias nbias vmid bias
 xtrim vdda vss vddl t0 t1 t2 t3 t4 t5 nbias pbias tail_fine trim_dac
-xsampler vdda vss vddl ramp_coarse hold_l hold vmid sampler
+xsampler vdda vss vddl ramp_coarse hold_l hold vmid pbias sampler
 
 * comparator and second stage as the hold load
 xcomparator vdda vss pix hold ramp_fine vref tail_coarse tail_fine out1 comparator
@@ -100,7 +145,7 @@ iprobe hold vss 0
 .control
 set num_threads=1
 
-* on resistance over 0.45 to 1.55 V while tracking, from the 1.522 V start
+* on resistance over 0.45 to 1.55 V while tracking, from the 1.522 V rest
 alter iprobe dc = 1u
 dc vsweep -1.072 0.028 0.01
 let ron = (v(ramp_coarse) - v(hold))/1u
@@ -108,44 +153,82 @@ let ron_kohm = vecmax(ron)/1000
 let ron_low_kohm = vecmin(ron)/1000
 echo "on resistance from $&ron_low_kohm to $&ron_kohm kOhm"
 
-* transient through every level
+* nine conversions
 alter iprobe dc = 0
-tran 0.1n 1800n
+tran 0.1n $&tend 0 0.5n
 echo "transient done"
-
-* Pedestal at each level, taken where the comparator trips on the fine ramp
-compose levels values 1.5 0.5 1.0 0.530 0.562 0.594 0.978 1.010 1.490 1.522
-let pedestal = levels*0
+compose steps values $&step0 $&step1 $&step2 $&step3 $&step4 $&step5 $&step6 $&step7 $&step8
+compose drifting values 0 0 1 0 0 1 0 0 1
+let levels = 0.53 + 0.032*steps
+let pedestal = steps*0
+let drift = steps*0
 let half = v(vddl)[0]/2
+
+* Pedestal at the fine trip, or drift from the first to the last fine sample
 let index = 0
-while index < 10
-  let start = 50n + index*175n + 50n
-  let release = start + 112.5n
-  let trip = 1
-  meas tran trip when v(comp)=$&half td=$&start cross=1
-  if trip gt release
-    echo "error: no fine trip before the release at $&release"
-    quit 1
-  end
-  let held = 1e3
-  meas tran held find v(hold) at=$&trip
-  if held gt 100
-    echo "error: no held level at $&trip"
-    quit 1
-  end
+while index < 9
+  let begin = first + index*span
+  let fine_start = begin + 32*period
+  let first_sample = fine_start + 0.5*period
+  let last_sample = begin + 95.5*period
   let level = levels[index]
-  let pedestal[index] = (held - level)*1000
-  let value = pedestal[index]
-  let delay_ns = (trip - start)*1e9
-  echo "pedestal at $&level V: $&value mV, trip $&delay_ns ns into the fine ramp"
+  let held = 1e3
+  if drifting[index] gt 0
+    let window = (time ge first_sample)*(time le last_sample)
+    let high = vecmax(window*(v(comp) gt half))
+    let low = vecmax(window*(v(comp) le half))
+    if high gt 0 and low gt 0
+      echo "error: the comparator trips inside the drift window of conversion $&index"
+      quit 1
+    end
+    let held_first = 1e3
+    meas tran held_first find v(hold) at=$&first_sample
+    meas tran held find v(hold) at=$&last_sample
+    if held_first gt 100 or held gt 100
+      echo "error: no held level in the drift window of conversion $&index"
+      quit 1
+    end
+    let drift[index] = (held - held_first)*1000
+    let value = drift[index]
+    let settled = (held_first - level)*1000
+    echo "drift at $&level V: $&value mV from the first to the last fine sample"
+    echo "pedestal at $&level V without a comparator decision: $&settled mV at the first fine sample"
+  else
+    let untripped = 0
+    meas tran untripped find v(comp) at=$&first_sample
+    if untripped lt half
+      echo "error: the comparator is tripped at the first fine sample of conversion $&index"
+      quit 1
+    end
+    let trip = 1
+    meas tran trip when v(comp)=$&half td=$&first_sample cross=1
+    if trip gt last_sample
+      echo "error: no fine trip in conversion $&index"
+      quit 1
+    end
+    meas tran held find v(hold) at=$&trip
+    if held gt 100
+      echo "error: no held level at the trip of conversion $&index"
+      quit 1
+    end
+    let pedestal[index] = (held - level)*1000
+    let value = pedestal[index]
+    let delay_ns = (trip - fine_start)*1e9
+    echo "pedestal at $&level V: $&value mV, trip $&delay_ns ns into the fine phase"
+  end
   let index = index + 1
 end
-let pedestal_mv = vecmax(abs(pedestal[0,2]))
-let pedestal_change_pct = abs(pedestal[0] - pedestal[1])/1000*100
 
-* pedestal change between adjacent steps, 1 LSB is 1 mV
+* pedestal figures, 1 LSB is 1 mV
+let pedestal_mv = vecmax(abs(pedestal[0]))
+foreach index 4 6
+  if abs(pedestal[$index]) gt pedestal_mv
+    let pedestal_mv = abs(pedestal[$index])
+  end
+end
+let pedestal_change_pct = abs(pedestal[6] - pedestal[0])/(levels[6] - levels[0])/1000*100
 let step_pedestal_lsb = 0
-foreach lower 3 4 6 8
+foreach lower 0 3 6
   let change = abs(pedestal[$lower + 1] - pedestal[$lower])
   let lower_level = levels[$lower]
   echo "pedestal change above $&lower_level V: $&change mV"
@@ -153,14 +236,15 @@ foreach lower 3 4 6 8
     let step_pedestal_lsb = change
   end
 end
+let drift_lsb = vecmax(abs(drift))
 
 * opening, from hold_l at half VDDL until both switch gates have swung 90%
 let rail = v(xsampler.drive_rail)
 let closed = (v(xsampler.track) gt 0.1*rail) + (v(xsampler.hold_up) lt 0.9*rail)
 let open_ns = -1
 let index = 0
-while index < 10
-  let start = 50n + index*175n + 37.5n
+while index < 9
+  let start = first + index*span + (steps[index] + 0.5)*period
   let window = (time gt start)*(time lt start + 12n)
   let late = (vecmax((closed gt 0)*window*time) - start)*1e9
   if late gt open_ns
@@ -169,14 +253,14 @@ while index < 10
   let index = index + 1
 end
 
-* Settling after each drop to the next start, to 1 mV of the staircase source.
-* The window ends 16 ns after the drop, because the comparator flips back later
-* in it and kicks the hold by about 1 mV, which is tracked out before the hold.
+* Settling to 1 mV of the staircase source over the first 16 ns of each
+* conversion. The comparator flips back later in that window and kicks the
+* hold by about 1 mV, which is tracked out before the hold.
 let unsettled = abs(v(hold) - v(coarse_source)) gt 1m
 let settle_ns = -1
 let index = 0
-while index < 10
-  let start = 50n + index*175n
+while index < 9
+  let start = first + index*span
   let window = (time gt start)*(time lt start + 16n)
   let late = (vecmax(unsettled*window*time) - start)*1e9
   if late gt settle_ns
@@ -185,34 +269,36 @@ while index < 10
   let index = index + 1
 end
 
-* tracking error when the switch opens
-let track_error_mv = 0
-let index = 0
-while index < 10
-  let start = 50n + index*175n + 37.5n
-  let held = 1e3
-  let source = 1e3
-  meas tran held find v(hold) at=$&start
-  meas tran source find v(coarse_source) at=$&start
-  if held gt 100 or source gt 100
-    echo "error: no tracking error at $&start"
+* Drive rail recovery after each hold, to 1 mV of its level at the last fine
+* sample. Only the drift conversions count, because a fine trip moves pbias
+* and with it the rail.
+let recover_ns = -1
+foreach index 2 5 8
+  let start = first + $index*span + (steps[$index] + 0.5)*period
+  let last_sample = first + $index*span + 95.5*period
+  let settled = 1e3
+  meas tran settled find v(xsampler.drive_rail) at=$&last_sample
+  if settled gt 100
+    echo "error: no drive rail level in conversion $index"
     quit 1
   end
-  if abs(held - source)*1000 gt track_error_mv
-    let track_error_mv = abs(held - source)*1000
+  let window = (time gt start)*(time lt last_sample)
+  let late = (vecmax((abs(rail - settled) gt 1m)*window*time) - start)*1e9
+  if late gt recover_ns
+    let recover_ns = late
   end
-  let index = index + 1
 end
-echo "largest tracking error at the opening: $&track_error_mv mV"
 
 * figures
 echo "pedestal_mv = $&pedestal_mv"
 echo "pedestal_change_pct = $&pedestal_change_pct"
 echo "step_pedestal_lsb = $&step_pedestal_lsb"
+echo "drift_lsb = $&drift_lsb"
 let ron_kohm = dc1.ron_kohm
 echo "ron_kohm = $&ron_kohm"
 echo "open_ns = $&open_ns"
 echo "settle_ns = $&settle_ns"
+echo "recover_ns = $&recover_ns"
 .endc
 
 * largest gate-oxide voltage of any thick-oxide sampler device
