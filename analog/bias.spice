@@ -26,9 +26,10 @@ xbit4_switch bit4_source bt4 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16  ; 0.3u a
 * pbias diode
 xpdiode pbias pbias vdda vdda sg13_hv_pmos w=8u l=2u   ; the 5 uA PMOS unit, takes the trimmed copy
 
-* nbias diode, fed at half current
-xnfeed nbias pbias vdda vdda sg13_hv_pmos w=4u l=2u    ; half unit, 2.5 uA keeps the block's own current low
-xndiode nbias nbias vss vss sg13_hv_nmos w=1u l=2u     ; half of the 5 uA NMOS unit at the same density
+* Unfed nbias diode. The trim DAC makes its own unit bias and nothing draws
+* on nbias, so the diode gets no feed, which saves 2.5 uA for the clamped
+* second stage.
+xndiode nbias nbias vss vss sg13_hv_nmos w=1u l=2u  ; holds the unused port near ground
 
 * coarse tail, four units
 xtail1 tail_coarse pbias vdda vdda sg13_hv_pmos w=8u l=2u  ; unit of four, 20 uA; L = 2u holds the current within 1% over 1.7 to 2.7 V

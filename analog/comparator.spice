@@ -1,13 +1,15 @@
 * Four-input comparator
 
 .subckt comparator vdda vss pix hold fine vref tail_coarse tail_fine out1
-* coarse pair, own well on the tail
-xpix out1 pix tail_coarse tail_coarse sg13_hv_pmos w=40u l=1u ng=4      ; W/L 40 for gm and noise, Vsg 0.74 V leaves tail headroom at 1.55 V in
-xhold mirror hold tail_coarse tail_coarse sg13_hv_pmos w=40u l=1u ng=4  ; matches xpix; four fingers share drains to cut the load on out1
+* Coarse pair, own well on the tail. Keep the coarse device's gate small,
+* because it couples every move of tail_coarse into the held level. At 40u/1u
+* it was half the hold capacitor and passed on a third of each move.
+xpix out1 pix tail_coarse tail_coarse sg13_hv_pmos w=20u l=0.5u ng=4      ; W/L 40 for gm and noise at the rated length, a quarter of a 1u device's gate area
+xhold mirror hold tail_coarse tail_coarse sg13_hv_pmos w=20u l=0.5u ng=4  ; matches xpix; its small gate keeps the tail's coupling into hold low
 
 * fine pair, own well on the tail
-xvref out1 vref tail_fine tail_fine sg13_hv_pmos w=40u l=1u ng=4        ; same as the coarse pair, so gm matches at equal tails
-xfine mirror fine tail_fine tail_fine sg13_hv_pmos w=40u l=1u ng=4      ; matches xvref
+xvref out1 vref tail_fine tail_fine sg13_hv_pmos w=20u l=0.5u ng=4        ; same as the coarse pair, so gm matches at equal tails
+xfine mirror fine tail_fine tail_fine sg13_hv_pmos w=20u l=0.5u ng=4      ; matches xvref
 
 * mirror load
 xdiode mirror mirror vss vss sg13_hv_nmos w=8u l=1u ng=2  ; 20 uA at about 0.85 V at tt, short L keeps the CS gate small

@@ -9,5 +9,16 @@ xamp drain out1 vss vss sg13_hv_nmos w=4u l=1u ng=2        ; half the comparator
 * does not couple into it.
 xcascode out2 vddl drain vss sg13_hv_nmos w=8u l=1u ng=2   ; twice xamp, its Vgs leaves xamp about 0.15 V at VDDL = 1.08 V
 
-xload out2 pbias vdda vdda sg13_hv_pmos w=16u l=2u ng=2    ; two pbias units, 10 uA; fingers share the drain to cut the load on out2
+* Cascode the load, so that out2's swing stays off the load's drain. The
+* load's gate-drain capacitance otherwise kicked pbias by 19 mV at each
+* decision, and the coarse tail, which hangs on pbias, pulled the held level
+* down by 3.8 mV as pbias recovered over the next 100 ns.
+xload load pbias vdda vdda sg13_hv_pmos w=16u l=2u ng=2    ; two pbias units, 10 uA
+xload_cascode out2 vddl load vdda sg13_hv_pmos w=2u l=1u   ; small, little drain capacitance on out2
+
+* Clamp out2 one PMOS Vgs above VDDL. A coarse decision then starts out2 from
+* about 2 V rather than from VDDA, which shortens its fall to the
+* down-shifter's threshold. The clamp takes the load current while comp is
+* low, which is why the stage runs at 7.5 uA.
+xclamp out2 vddl vss out2 sg13_hv_pmos w=1u l=1u           ; own well on out2, so the clamp level has no body effect
 .ends cs_stage
