@@ -8,14 +8,14 @@ Column converter, codes across a coarse step boundary
 .param period=25n
 .param first=200n
 .param span={96*period}
-.param count=16
+.param count=12
 .param tend={first + count*span + 3*period}
 
-* Pixel levels from 17.5 to 10 mV below step 14 (0.978 V), half an LSB apart.
-* The comparator needs 10 to 17 mV of overdrive to decide within the 12.5 ns to
-* the falling edge, so the decision between holding step 14 and step 15 falls
-* in this window rather than at step 14 itself.
-.param seam_low=0.9605
+* Pixel levels from 12.5 to 7 mV below step 14 (0.978 V), half an LSB apart.
+* The comparator needs 7.9 to 9.6 mV of overdrive beyond its offset to decide
+* within the 12.5 ns to the falling edge, so the decision between holding
+* step 14 and step 15 falls in this window rather than at step 14 itself.
+.param seam_low=0.9655
 .param seam_step=0.5m
 .csparam seam_low={seam_low}
 .csparam seam_step={seam_step}

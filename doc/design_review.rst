@@ -2,11 +2,13 @@ Design review findings
 ======================
 
 The plan was reviewed before any design work by reviewers who were given only the
-requirements and the plan, and again in a second reading of the plan. Each finding below
-was worked through by hand calculation and has a failing case. The table gives the fix
-that the design carries and the test or run that covers it. Where that part of the design
-does not exist yet, the finding is listed in ``signoff/pending`` and the rule is written
-into the description of the part.
+requirements and the plan, and again in a second reading of the plan (R and S cases). The
+first built column was then reviewed from its netlists and the waveforms of its convert
+bench (C cases), the plan for the calibrated boundary was read once more before that work
+started (N cases), and the calibration sequence as built was read by a reviewer who had no
+part in it (K cases). Each finding has a failing case worked through by hand or by
+simulation. The table gives the fix that the design carries and the test or run that covers
+it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,9 @@ into the description of the part.
      - Each pass sums 16 pairs with the calibration level dithered by 1/16 LSB and
        compares the sum with 512; a seventh pass keeps the better neighbour. The boundary
        bench measures from interpolated trip times, never from counts.
-     - Interpolated trip times in the boundary bench (``untrimmed_lsb``). The search and
-       its tests come with the calibration search (pending).
+     - The model tests on synthetic spans and levels with known codes (``make test-model``,
+       search cases), and the boundary bench, which measures from interpolated trip times
+       at the mid and the calibrated code. A pass now sums 64 pairs (see N5).
    * - R2
      - With the calibration level at 1.000 V the hold at step k + 1 leaves 62 mV of
        residue, which the 64-cycle fine ramp cannot reach, so every pass reads short and
@@ -34,16 +37,19 @@ into the description of the part.
      - blocking
      - The calibration level sits 14 mV below step 14, k comes from the first full
        conversion, and a forced conversion that does not trip counts as a span too long.
-     - The boundary bench forces k and k + 1 with the pixel 14 mV below step k. The
-       controller cases for a late decision and a missing trip come with the calibration
-       search (pending).
+     - The model tests of a first decision one step late and of a forced conversion that
+       does not trip (late cases). The boundary bench forces k and k + 1 with the pixel
+       14 mV below step k.
    * - R3
      - A block deck at seed 3 draws other mismatch than the column at seed 3, so the
        model would trim out a mismatch that the transistors do not have.
      - blocking
-     - The model takes its parameters from a deck whose devices are the column's,
-       instance for instance.
-     - Comes with the model and the mismatch set (pending).
+     - The model takes its parameters from a characterisation of the column's own
+       devices, simulated through the run's header and netlist at its corner and seed. The
+       calibrated forced holds run in a second ngspice session of the same circuit text.
+     - The boundary bench repeats the rising static trip at code 32 in both sessions and
+       fails when the two differ by more than 1 uV. They were equal to the printed digit
+       at every seed run so far.
    * - R4
      - A pedestal that changes by 0.3% of the level is a gain error of 2.85 LSB at 95% of
        full scale, and single conversions leave up to 1 LSB of quantization in the
@@ -52,9 +58,10 @@ into the description of the part.
      - The sampler has half-size dummies and its pedestal change is budgeted at 0.1% of
        the level change. Each CDS point is the mean of four signal conversions a quarter
        LSB apart.
-     - The sampler bench prints the pedestal at 0.5, 1.0 and 1.5 V and its change
-       (rows ``sampler_pedestal`` and ``sampler_pedestal_change``). The column bench
-       converts four dithered signals at each point.
+     - The sampler bench, now with holds spaced as conversions are, prints the pedestal
+       and its change over the range (rows ``sampler_pedestal`` and
+       ``sampler_pedestal_change``). The column bench converts four dithered signals at
+       each point. The change is still 0.19% at tt, listed as pending.
    * - R5
      - With the fine ramp resting at VREF + 4 mV and a -2 mV pedestal, one code is
        2.5 LSB wide and the next is skipped at all 32 seams.
@@ -83,18 +90,141 @@ into the description of the part.
      - The boundary bench forces holds at the bottom (step 1), calibration (step 14) and
        top (step 29) boundaries and reports the largest magnitude. The boundary budget
        carries the gm change and the pedestal slope.
-     - The boundary bench (``untrimmed_lsb`` over three boundaries). At the mid trim code
-       and tt the step 1 span reads 0.8 to 3.4 LSB below the step 14 span over five
-       seeds, so the case holds for this design too. It is listed as open, and the figure
-       after calibration comes with the search (pending).
+     - The boundary bench (``error_lsb`` and ``untrimmed_lsb`` over three boundaries).
+       After calibration steps 14 and 29 hold within 0.16 LSB at tt, but step 1 reads
+       -0.6 to -0.95 LSB, because the held level at steps 1 and 2 differs by 0.4 to 0.9 mV
+       where only the switch NMOS conducts. Listed as pending (``boundary_level``).
    * - S2
      - A comparator offset that moves the first forced residue from 14 to 25 mV puts the
        second at 57 mV, beyond the usable 53 mV, so the search reads a long span and
        trims the column about 2 LSB off.
      - major
-     - The calibration search must place both forced residues inside the usable fine
-       range for a comparator offset of up to 12 mV either way, for example with the
-       calibration level about 7 mV below the step and a first residue between -6 and
-       20 mV.
-     - Comes with the calibration search, tested on the model at both offset limits
-       (pending).
+     - The search takes k from the first conversion's full code, which carries the
+       offset, and picks the step whose hold predicts a first fine count of 5 to 36.
+     - The model tests at offsets from -12 to +12 mV in 2 mV steps at both ends of the
+       untrimmed spread (offsets cases). Three of the 26 cases are listed misses (see N1).
+   * - C1
+     - The drive rail fell from 2.21 to 2.12 V at each hold and recovered over about
+       1.5 us, and the NMOS dummy's gate on it carried the rail into the held level: about
+       1.5 mV across the fine phase at 1.01 V and 0.2 mV at 1.49 V.
+     - blocking
+     - The rail is a PMOS source follower fed by one pbias unit, and the switch wells sit
+       on it. The sampler bench spaces its holds as conversions do, and a row of the
+       project's own, ``sampler_drift``, holds the drift to 0.05 LSB.
+     - Sampler bench: 0.022, 0.021 and 0.060 LSB at tt, slow_cold and fast_hot with the
+       first comparator, and 0.052 LSB at tt with the reworked one. About 0.04 LSB comes
+       through the comparator's mirror node. Listed as pending.
+   * - C2
+     - The coarse decision's settling moved the held level by 2.7 mV when the switch
+       opened while the pair still moved, and every forced hold at k sat 2 to 3.5 mV below
+       its partner at k + 1, so calibration at step 14 left steps 1 and 29 off by up to
+       5 LSB.
+     - major
+     - The CS load has a PMOS cascode, so out2's swing no longer pulls pbias and the
+       coarse tail, and the coarse devices have a quarter of their gate capacitance.
+     - Decision bench (``kick_mv``): the comparator's share is below 0.02 mV at every
+       corner. Boundary bench at tt: the held levels at k and k + 1 now differ by less
+       than 0.1 mV at steps 14 and 29.
+   * - C3
+     - At 12 mV of overdrive the comparator decided about 13 ns after the step, so late
+       decisions left residues up to about 49 mV against the usable 53 mV.
+     - major
+     - Shorter pairs, a clamped out2 and a lighter keeper. A row of the project's own,
+       ``decision_margin``, holds the margin left by a late decision to 12 mV at every
+       corner.
+     - Decision bench: 7.9, 9.6 and 8.4 mV of overdrive, 13.2, 11.4 and 12.6 mV of
+       margin at tt, slow_cold and fast_hot. slow_cold misses by 0.6 mV and is listed.
+       Sampling comp on the next rising edge with a later staircase step would give the
+       decision about 20 ns; that change of the conversion timing has not been made.
+   * - C4
+     - The untrimmed boundary error spanned -1.14 to +3.96 LSB over five seeds against a
+       trim reach of about 3.8 LSB.
+     - major
+     - With C1 and C2 fixed the spread shrank: the search finds codes 33 to 36 at tt over
+       five seeds, near the mid code and far from either end.
+     - Boundary bench (``trim_code``) at every corner and seed.
+   * - C5
+     - A goal on the untrimmed boundary error bounded a bench figure, which the goals
+       check never measures.
+     - minor
+     - The locked limits carry the stretch row ``boundary_untrimmed`` instead. The limits
+       were copied again and the 'tool:' row was removed.
+     - ``signoff lock`` and the boundary bench.
+   * - N1
+     - With the calibration level about 6 mV below step 14 the forced pair at k + 1 left
+       the fine range for offsets above about +3 mV.
+     - blocking
+     - The model showed that the usable first residue, as the comparator sees it, runs
+       from about +2 to +21 mV, because below +2 mV comp is low when the fine ramp starts.
+       The level now sits 14 mV below step 14, k is chosen for a first fine count of 5 to
+       36, and a forced conversion counts only after comp has been high in the fine
+       phase (see K1).
+     - Model tests at offsets of -12 to +12 mV at both ends of the untrimmed spread: 23 of
+       26 pass. At -1.2 LSB and -12 mV, and at +4.0 LSB and -10 or -12 mV, the hold at
+       k + 1 does not trip and the search ends off or flags an error. Listed misses.
+   * - N2
+     - Calibration at step 14 alone leaves steps 1 and 29 with the coarse pair's gm
+       change, the pedestal change and the drift, about 0.88 LSB in all.
+     - blocking
+     - Each term has its own budget and bench: drift (``sampler_drift``), pedestal
+       change (``sampler_pedestal_change``) and the coarse pair's gm, whose row comes with
+       the drawn comparator.
+     - Boundary bench at steps 1, 14 and 29 after calibration. Step 1 is still off (see
+       S1).
+   * - N3
+     - The calibrated boundary, column and seam runs would roughly double CI time.
+     - major
+     - Each bench keeps its characterisation and forced holds in sessions of one circuit
+       text, the column, seam and convert benches characterise with the middle pair
+       alone, and the README gives each bench's CPU time.
+     - The whole CI run's CPU time, recorded in the README.
+   * - N4
+     - Three boundaries cannot show a kink in the held level between steps.
+     - major
+     - Not yet fixed. The model's pedestal table holds the six measured steps and
+       interpolates the others. The table of all 32 steps comes with the linearity bench.
+     - Pending (``column:spec:dnl``).
+   * - N5
+     - With 209 uV of comparator noise and 144 uV of kT/C a sum of 16 forced differences
+       scatters the calibrated boundary by up to 0.3 LSB.
+     - major
+     - The model draws seeded trip noise sized from the characterisation's .noise and the
+       hold's kT/C, the search runs on it, and a pass converts 64 pairs.
+     - ``make noise-budget``: 0.05 to 0.07 LSB of extra error at 64 pairs over 40 seeds.
+   * - K1
+     - At tt, seed 1 (offset +13.5 mV) the model's comparator was low at the fine start,
+       every forced hold at k read F = 0, and the search ran to code 63: -4.97 LSB after
+       calibration against 1.07 LSB before. The transistors rose 7.5 ns after the start.
+     - blocking
+     - A forced conversion counts only once comp has been seen high in the fine phase.
+     - Model test on that column's parameter file (characterised case): code 38 and
+       0.05 LSB.
+   * - K2
+     - A search that ran out of trim range ended on code 63 or 0 without a flag.
+     - major
+     - The controller raises ``cal_error`` and keeps trim_in when the span at the rail is
+       more than half an LSB off.
+     - Model tests of a span short and long at every code, and of a crossing between
+       codes 0 and 1.
+   * - K3
+     - After calibration steps 1 and 29 failed at every tt seed, because the held levels
+       at k and k + 1 differed with the comparator's overdrive at the hold.
+     - blocking
+     - Fixed with C2 at steps 14 and 29. Step 1 remains (see S1).
+     - Boundary bench.
+   * - K4
+     - The model's pedestals and fine delay are fitted on the very forced holds it is
+       compared with, so the agreement at the mid code is partly circular. With the pixel
+       8 mV below step 14 instead of 14 mV, the model and the transistors differed by
+       0.67 LSB on the first comparator.
+     - major
+     - Not yet fixed. The agreement at the calibrated code does test the fine table.
+       Fitting on one set of holds and comparing on another is the fix.
+     - Pending (``model_fit_independence``).
+   * - K5
+     - The calibrated boundary, column and seam benches took about 151 core-minutes at
+       three corners on the first measurement, over the budget with the rest of CI.
+     - major
+     - Measured on the whole CI run; see the README for the figures and pending for what
+       is left.
+     - The whole CI run's CPU time, recorded in the README.

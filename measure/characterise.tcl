@@ -1,7 +1,7 @@
 # Column characterisation for the model
 
 namespace eval ::measure::characterise {
-    variable residues_mv {-8 0 8 16 24 32 40 48 56}
+    variable residues_mv {-8 8 24 40 56}
     variable codes 64
     variable steps 32
     variable step_mv 32.0

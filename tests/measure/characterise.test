@@ -21,7 +21,7 @@ proc ideal_fine {code residue_mv} {
 }
 
 proc write_fine_table {path args} {
-    set options [dict merge {skip {} servo 1e-8 residues {-8 0 8 16 24 32 40 48 56}} $args]
+    set options [dict merge {skip {} servo 1e-8 residues {-8 8 24 40 56}} $args]
     set channel [open $path w]
     puts $channel [wrdata_header {v-sweep v(code) v(residue) fine_mv servo_error}]
     foreach residue [dict get $options residues] {
@@ -135,10 +135,10 @@ test characterise-2.1 {the table interpolates an ideal pair exactly} -body {
 
 test characterise-2.2 {a missing row fails} -body {
     ::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt skip {{5 24}}]
-} -returnCodes error -match glob -result {*575 rows, expected 576}
+} -returnCodes error -match glob -result {*319 rows, expected 320}
 
 test characterise-2.3 {a residue off the grid fails} -body {
-    ::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt residues {-8 0 8 16 24 32 40 48 57}]
+    ::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt residues {-8 8 24 40 57}]
 } -returnCodes error -match glob -result {*is off the grid}
 
 test characterise-2.4 {a servo error fails} -body {
@@ -216,7 +216,7 @@ test characterise-5.1 {the parameter file holds every line once} -body {
             set row [lrange $line 2 end]
         }
     }
-    list [dict get $counts fine_mv] [dict get $counts pedestal_mv] [dict get $counts seed] [lindex $row 3]
-} -result {64 1 1 13.64000}
+    list [dict get $counts fine_mv] [dict get $counts pedestal_mv] [dict get $counts seed] [lindex $row 2]
+} -result {64 1 1 21.96000}
 
 cleanupTests

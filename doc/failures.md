@@ -31,6 +31,33 @@ column at fast_hot fell to 2.74 V with the cascode's gate on vmid.
 fine input at 1e8 V. Its output is now limited with tanh, its DC gain lowered, and the bench
 fails when out2 misses its target.
 
+**Comparator moved the held level by 3.8 mV.** The CS load's gate-drain capacitance coupled
+out2's 3.2 V swing into pbias. pbias sagged by 19 mV, and the coarse tail moved by 12 mV over
+about 100 ns as it recovered, which the coarse device carried into the hold node (tt). A PMOS
+cascode with its gate on VDDL now sits on the CS load, and the comparator's share of the kick
+is below 0.02 mV at every corner (decision bench, kick_mv against early_kick_mv).
+
+**Coarse decisions needed 10 to 17 mV of overdrive.** The pairs were 40u/1u and out2 swung to
+VDDA. The pairs are now 20u/0.5u (W/L unchanged, a quarter of the gate capacitance on the
+hold node), and a small PMOS clamp holds out2 near 2 V. The decision bench now finds 7.9 mV
+(tt), 9.6 mV (slow_cold) and 8.4 mV (fast_hot).
+
+**A large clamp slowed decisions.** A 16u clamp with its well on out2 raised the overdrive from
+13.6 to 18 mV through its well capacitance. The clamp is now 2u/1u.
+
+**Clamp gate at ground.** With its well on VDDA this would have put 3.6 V across gate and well
+at fast_hot. The gate is on VDDL.
+
+**Clamp current.** The clamp carries the load current while comp is low, about 10 uW. The
+2.5 uA feed to nbias, which only the unused trim-DAC input drew on, was removed to pay for it.
+
+**Keeper hysteresis and noise.** The 0.15u/2u keeper gave up to 5 mV of input hysteresis at
+fast_hot and loaded out2 at the noise bench's operating point (gain 94 instead of 494 at
+fast_hot and 85 C). The keeper is now 0.15u/10u, and the noise figure fell to 106 to 116 uV.
+
+**Bridge of 100 kOhm.** It raised the fast_hot overdrive to 13.5 mV and the fine delay to
+48 ns, and was reverted to 200 kOhm.
+
 ## Sampler
 
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
@@ -81,9 +108,37 @@ decides just at the falling edge, so the switch opens while the coarse pair is s
 The coarse pair's common source fell by 11 mV over the next 50 ns and pulled the held level
 down by 2.7 mV through the gate capacitance of the coarse device, which is about half the
 hold capacitor. In the late case the held level instead rose by 1.9 mV during the fine phase,
-the drift described above. Both effects are larger than the boundary budget. Not fixed yet:
-a smaller coarse device (with the noise it costs), a stiffer drive rail, and a hold that
-opens only after the comparator has settled are the candidates.
+the drift described above. Both effects are larger than the boundary budget. The coarse
+common source moved because out2's swing pulled pbias (see Comparator and second stage), and
+the coarse device now has a quarter of its gate capacitance; the drift was fixed with the
+follower rail below.
+
+**Held level drifting through the fine phase.** The drive rail fell from 2.21 to 2.12 V at each
+hold and recovered over about 1.5 us through the 1 MOhm divider into its 2 pF reservoir. The
+NMOS dummy's gate sits on the rail while holding, so its channel charge followed the rail into
+the hold node: about 1.5 mV over the fine phase at 1.01 V. The rail is now a PMOS source
+follower fed by one pbias unit (5 uA), and the held level drifts by 0.022 LSB (tt), 0.021 LSB
+(slow_cold) and 0.060 LSB (fast_hot) from the first to the last fine cycle. About 0.04 LSB of
+the fast_hot figure comes through the comparator's mirror node, which rises by about 1.15 mV
+over the fine phase even with the comparator held tripped.
+
+**Switch wells on vmid.** Each hold kicked vmid by about 10 mV, and its divider took more than
+1 us to recover, which moved the held level by up to 0.3 mV at 1.49 V. The switch and dummy
+PMOS wells now sit on the drive rail.
+
+**Follower gate on a long divider.** The rail's droop coupled into the follower's gate through
+its well, and a 0.5u/10u divider took more than 1 us to settle. Four 8u/2u diodes now set
+the gate.
+
+**Drift bench placements.** With the pixel 70 mV below the held level the comparator neared
+its trip late in the fine phase and moved the held level by up to 8.8 mV, and with the fine
+input 0.3 V above its ramp out1 drove the coarse pair into triode. The drift conversions now
+run the fine input 0.3 V below its ramp, so the comparator stays tripped.
+
+**Step 0 held before it settles.** The staircase drops by 1 V at the start of each conversion,
+and step 0 is held 12.5 ns later, while settling takes about 15.8 ns. Its held level is 0.7 to
+2.3 mV high, which alone sets the step-pedestal and pedestal-change figures; the pairs at steps
+14/15 and 30/31 change by 0.008 to 0.063 LSB.
 
 ## Bias and trim DAC
 
@@ -99,6 +154,10 @@ when the transient's largest step was forced to 50 ps, and once when a logic inp
 exactly on a clock breakpoint. The codes were unchanged. The benches keep logic input edges
 off the clock edges and let ngspice choose its step, with 0.5 ns as the largest.
 
+**CDS code of 670 read as 414.** With cal_busy and dither added, the wrapper's output vector
+grew to 33 bits, and ngspice's vlnggen glue lost bit 32, which carried cds[9]. The wrapper's
+output is back to 28 bits, and cal_busy, cal_error and dither stay inside it.
+
 ## Column
 
 **Late coarse decision with a large pedestal.** The first assembled column converted 0.970 V
@@ -107,6 +166,40 @@ step 14 within the 12.5 ns to the falling edge, so it held step 15, and the firs
 left a pedestal of -14.7 mV on the held level, which the fine conversion read as 14.7 codes.
 The late decision is expected and absorbed by the overlap. The sampler was reworked (see
 above), and the same conversion now gives a CDS code of 500 for an ideal 500.
+
+## Calibration and model
+
+**Forced conversions read F = 0.** With the hold forced at k the held level can sit below the
+pixel, so comp is low when the fine ramp starts. The 8 mV start step is less than the overdrive
+the comparator needs to rise before the first fine sample, so the controller latched F = 0,
+every pass read long, and the search ran to code 63 (tt, seed 1, offset +13.5 mV: -4.97 LSB
+after calibration against 1.07 LSB before). A forced conversion now counts only once comp has
+been seen high in the fine phase, and the same column calibrates to code 38 on the model.
+
+**Search at a rail without a flag.** A search that ran out of trim range ended on code 63 or 0
+silently and could leave the column worse than untrimmed. It now raises cal_error and keeps
+trim_in when the span at the rail is more than half an LSB off.
+
+**Sixteen pairs a pass were too noisy.** With 209 uV of comparator noise and 144 uV of kT/C
+the calibrated boundary moved by up to 0.3 LSB on the model over 40 seeds. A pass now converts
+64 pairs (0.05 to 0.07 LSB).
+
+**Calibration level window.** With the level about 6 mV below step 14 the first forced residue
+fell below the comparator's lowest usable residue (about +2 mV) for offsets above about 4 mV.
+The level is now 14 mV below step 14 and k is chosen for a first fine count of 5 to 36.
+
+**Icarus limits.** fork and join_none inside automatic tasks lost their delays and values, so
+the model's comp changes are tagged delayed nonblocking assignments. Automatic queues crashed
+vvp, and a carriage return written as a string escape matched the letter r, so the parameter
+reader is a static task that compares with 8'd13.
+
+**Static trip in the wrong state.** comp has about 2.5 mV of hysteresis from the down-shifter's
+keeper (before its lengthening), and a fresh dc operating point 0.3 mV above the trip landed in
+the low state, so a fine sweep found no crossing. The characterisation sweeps down from above
+the rising trip.
+
+**Separate operating points were slow.** Each `op` took about 0.8 s. The fine table comes from
+one nested dc sweep with a servo on out1, 64 s for 64 codes and 9 residues at tt.
 
 ## Benches
 
@@ -130,3 +223,12 @@ just below step 14 (0.976 to 0.980 V). The comparator needs 10 to 17 mV of overd
 decide within the 12.5 ns to the falling edge, so every level there held step 15 and the
 sweep never crossed the decision. The bench now sweeps from 17.5 to 10 mV below step 14,
 half an LSB apart.
+
+**DC sweeps against the bench staircase.** The staircase is a function of time, which is not
+zero in every dc analysis, so the level jumped between steps 14 and 31 and a static trip came
+out wrong. The decision bench takes both trips from settled transients, and the boundary
+characterisation drives the coarse input from its own static source.
+
+**Vectors lost between analyses.** Vectors made with `let` in an ngspice control block belong to
+the current plot and vanish after the next analysis. Loop state is kept in `set` variables, and
+each figure is written out right after the analysis that makes it.
