@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/column_controller_cosim.v rtl/column_controller.sv
 OXIDE_PROBES := build/column_oxide.inc build/sampler_oxide.inc
 BLOCKS := $(wildcard analog/*.spice)
 
-.PHONY: all cosim probes convert test test-measure test-model noise-budget boundary-seeds signoff clean
+.PHONY: all cosim probes convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
 
 all: cosim probes
 
@@ -56,12 +56,26 @@ boundary-seeds: all
 	$(TCLSH) scripts/seed_table.tcl doc/boundary_seeds.md "make boundary-seeds" \
 		$(addprefix build/seeds/,$(SEED_CORNERS))
 
+# Run each block's shortest bench once at the crossed corners, outside CI,
+# and record the figures, failures too, in doc/crossed_corners.md
+CROSSED_CORNERS ?= slow_hot fast_cold fast_hot_low slow_cold_high slow_fast_passives fast_slow_passives slow_n_fast_p fast_n_slow_p
+CROSSED_BENCHES ?= sampler trim noise delay decision convert
+crossed-corners: all
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do \
+		$(SIGNOFF) sim sweeps/crossed.toml $$bench --corner $(shell echo $(CROSSED_CORNERS) | tr ' ' ',') \
+			--out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; \
+		tail -n 3 build/crossed/$$bench.log; \
+	done
+	$(TCLSH) scripts/crossed_table.tcl doc/crossed_corners.md \
+		$(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
+
 test-measure:
-	$(TCLSH) tests/measure/all.tcl
+	$(TCLSH) tests/suite.tcl tests/measure
 
 # Run the trim search and the model's own tests in Icarus
 test-model:
-	$(TCLSH) tests/model/all.tcl
+	$(TCLSH) tests/suite.tcl tests/model
 
 # Repeat the trim search over fixed seeds with the noise of the comparator and the hold
 NOISE_RUN ?= /tmp/alyssum-noise-budget

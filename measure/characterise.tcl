@@ -140,30 +140,6 @@ proc ::measure::characterise::fine_at {table code residue_mv} {
     return [expr {$u0 + ($u1 - $u0) * ($residue_mv - $r0) / double($r1 - $r0)}]
 }
 
-# First rising crossing inside a window, interpolated between samples
-proc ::measure::characterise::rising_crossing {times values threshold start end} {
-    set first [lsearch -sorted -real -bisect $times $start]
-    if {$first < 1} {
-        set first 1
-    }
-    set count [llength $times]
-    for {set i $first} {$i < $count} {incr i} {
-        set t0 [lindex $times [expr {$i - 1}]]
-        if {$t0 > $end} break
-        set v0 [lindex $values [expr {$i - 1}]]
-        set v1 [lindex $values $i]
-        if {$v0 < $threshold && $v1 >= $threshold} {
-            set t1 [lindex $times $i]
-            set time [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-            if {$time > $end} break
-            if {$time >= $start} {
-                return $time
-            }
-        }
-    }
-    return {}
-}
-
 # Value of a sampled signal at a time
 proc ::measure::characterise::value_at {times values time} {
     set index [lsearch -sorted -real -bisect $times $time]
@@ -233,7 +209,8 @@ proc ::measure::characterise::decision_mv {plan times comp rise_offset_mv} {
         lassign $upper step level start
         set first_step [expr {$step - 1}]
         set step_time [expr {$start - (32 - $first_step) * $period}]
-        set rise [rising_crossing $times $comp $threshold $step_time [expr {$step_time + 2 * $period}]]
+        set rise [::measure::trips::crossing $times $comp $threshold $step_time \
+                      [expr {$step_time + 2 * $period}] rising]
         if {$rise eq ""} continue
         if {$rise < $step_time + $period} {
             set crossing_step $first_step

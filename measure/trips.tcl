@@ -53,19 +53,21 @@ proc ::measure::trips::read_plan {path} {
     return [dict create period $period holds $holds]
 }
 
-# First falling crossing inside a window, interpolated between samples
-proc ::measure::trips::falling_crossing {times values threshold start end} {
+# First crossing inside a window, interpolated between samples
+# direction is falling or rising.
+proc ::measure::trips::crossing {times values threshold start end direction} {
     set first [lsearch -sorted -real -bisect $times $start]
     if {$first < 1} {
         set first 1
     }
+    set sign [expr {$direction eq "rising" ? -1.0 : 1.0}]
     set count [llength $times]
     for {set i $first} {$i < $count} {incr i} {
         set t0 [lindex $times [expr {$i - 1}]]
         if {$t0 > $end} break
         set v0 [lindex $values [expr {$i - 1}]]
         set v1 [lindex $values $i]
-        if {$v0 > $threshold && $v1 <= $threshold} {
+        if {$sign * ($v0 - $threshold) > 0 && $sign * ($v1 - $threshold) <= 0} {
             set t1 [lindex $times $i]
             set time [expr {$t0 + ($v0 - $threshold) * ($t1 - $t0) / ($v0 - $v1)}]
             if {$time > $end} break
@@ -75,6 +77,10 @@ proc ::measure::trips::falling_crossing {times values threshold start end} {
         }
     }
     return {}
+}
+
+proc ::measure::trips::falling_crossing {times values threshold start end} {
+    return [crossing $times $values $threshold $start $end falling]
 }
 
 # Span and error of every pair

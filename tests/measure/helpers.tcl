@@ -1,34 +1,9 @@
 # Synthetic inputs for the measurement tests
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set project_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set suite_name measure
+source [file join [file dirname [file dirname [file normalize [info script]]]] common.tcl]
 foreach library {post plan wrdata codes cds seam trips} {
     source [file join $project_root measure $library.tcl]
-}
-
-# Make a fresh scratch folder for one test file
-proc scratch_folder {name} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base measure-tests-[pid]-$name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Format one wrdata row as ngspice does

@@ -1,26 +1,8 @@
 # Helpers for the model tests
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set project_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set suite_name model
+source [file join [file dirname [file dirname [file normalize [info script]]]] common.tcl]
 source [file join $project_root tests model synthetic.tcl]
-
-# Make a fresh scratch folder for one test file
-proc scratch_folder {name} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base model-tests-[pid]-$name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
 
 # Run the calibration driver and return its figures
 # Returns a dict of every "name = value" line, plus status and output.

@@ -1,22 +1,42 @@
-# Model test suite
+# Test suite runner
+#
+# Usage: tclsh tests/suite.tcl FOLDER
+# Runs every *.test file of FOLDER in its own interpreter. A case listed in
+# FOLDER/misses.txt is reported as a listed miss and does not fail the suite.
 
-set here [file dirname [file normalize [info script]]]
+if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
+    puts stderr "usage: tclsh tests/suite.tcl FOLDER"
+    exit 2
+}
+set here [file normalize [lindex $argv 0]]
 set passed 0
 set failed 0
 set missed 0
 
 # Read the listed misses
 set listed [dict create]
-set channel [open [file join $here misses.txt] r]
-foreach line [split [read $channel] \n] {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-    dict set listed [lindex $line 0] [lrange $line 1 end]
+set misses_path [file join $here misses.txt]
+if {[file exists $misses_path]} {
+    set channel [open $misses_path r]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> test reason]} {
+            puts "$misses_path: a listed miss needs a test name and a reason: $line"
+            exit 1
+        }
+        dict set listed $test $reason
+    }
+    close $channel
 }
-close $channel
 set seen {}
 
 # Run each test file in its own interpreter
-foreach path [lsort [glob -directory $here *.test]] {
+set paths [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $paths] == 0} {
+    puts "no test files in $here"
+    exit 1
+}
+foreach path $paths {
     set name [file tail $path]
     puts "running $name"
     flush stdout
@@ -49,7 +69,7 @@ foreach path [lsort [glob -directory $here *.test]] {
 # A listed miss that no longer fails must leave the list
 dict for {test reason} $listed {
     if {$test ni $seen} {
-        puts "$test: listed as a miss but did not fail; take it off tests/model/misses.txt"
+        puts "$test: listed as a miss but did not fail; take it off [file tail $misses_path]"
         incr failed
     }
 }

@@ -126,24 +126,23 @@ and the CDS output is D(reset) - D(signal). The constant puts 0.50 V near code 0
 | Block | File | Function |
 |---|---|---|
 | comparator | `analog/comparator.spice` | two sg13_hv_pmos pairs, each in its own n-well tied to its common source, into one sg13_hv_nmos mirror |
-| cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on VDDL and a 10 uA PMOS load |
+| cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on VDDL, a 10 uA PMOS load with its own cascode on VDDL, and a PMOS clamp that holds out2 near 2 V |
 | trim_dac | `analog/trim_dac.spice` | 63 unit sinks in binary groups, switched in their source legs by VDDL logic, folded into the fine tail over a 15 uA fixed part |
-| sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, level shifter with cascodes on vmid from VDDL to a local 2.2 V drive rail |
+| sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, level shifter with cascodes on vmid from VDDL to a local 2.25 V drive rail from a PMOS source follower |
 | bias | `analog/bias.spice` | mirrors from the 5 uA bench reference, 5-bit trim, coarse tail, mid-rail bias vmid |
 | down_shifter | `analog/down_shifter.spice` | sg13_hv_nmos clamp into an sg13_lv inverter with keeper |
 | drive_buffer | `analog/drive_buffer.spice` | two sg13_lv inverters between each controller output and the analog blocks |
 | column | `analog/column.spice` | the top netlist, with the estimated wire loads of each block in a subcircuit of its own |
-| controller | `rtl/column_controller.sv` | conversion logic: counts, samples on the falling edge, forms the code and the CDS |
+| controller | `rtl/column_controller.sv` | conversion logic (counts, samples on the falling edge, forms the code and the CDS) and the start-up trim search |
 
 ### Sampler gate drive
 
 The switch NMOS has its bulk on VSS, and its gate must never be more than 2.5 V from its
-channel or bulk. Its gate therefore swings between 0 and a local drive rail of about 2.2 V
-at every corner, not up to VDDA. The rail comes from an rhigh divider with two PMOS diodes
-in its lower leg and a 2 pF reservoir. The shifter from VDDL has NMOS cascodes on vmid, and
-the switch PMOS wells sit on vmid. The rail recovers over about a microsecond after each
-transition, which moves the held level during the fine phase (see the sampler rows in the
-results).
+channel or bulk. Its gate therefore swings between 0 and a local drive rail of 2.25 to
+2.28 V at every corner, not up to VDDA. The rail is a PMOS source follower whose gate sits
+at half VDDA on four diodes, fed by one pbias unit (5 uA) with a 0.5 pF reservoir, and it
+recovers within 65 to 116 ns of each transition, long before the fine phase. The switch and
+dummy PMOS wells sit on the rail. The shifter from VDDL has NMOS cascodes on vmid.
 
 ### Controller ports
 
@@ -159,13 +158,15 @@ results).
 | hold_l | output | 1 | 1 holds the coarse level, 0 tracks |
 | valid | output | 1 | high for one cycle after each conversion, calibration conversions included |
 | cal_busy | output | 1 | high while calibrating |
+| cal_error | output | 1 | set when the search ran out of trim range; trim then stays trim_in |
 | trim | output | 6 | trim code to the trim DAC: trim_in, the code under test while calibrating, then the code found |
 | dither | output | 4 | dither index for the bench's calibration level, 62.5 uV a step, 0 outside the forced pairs |
 | code | output | 10 | code of the last conversion |
 | cds | output | 10 | reset code minus the last signal code, clipped to 0 .. 1023 |
 
 In the benches, Verilator co-simulates the controller inside ngspice through d_cosim
-(`rtl/column_controller_cosim.v` gives it one input vector and one output vector). Its
+(`rtl/column_controller_cosim.v` gives it one input vector and one output vector). The output
+vector must stay within 32 bits, so cal_busy, cal_error and dither are not brought out there. Its
 outputs reach the analog blocks through the sg13_lv drive buffers, and the comparator
 reaches it from the down-shifter.
 
@@ -182,13 +183,18 @@ code on the other side of the crossing from the sixth pass's code and keeps whic
 lies closer to 32 x `PAIRS`. With 64 pairs the search takes 1 + 14 x 64 conversions, about
 86,000 cycles (2.2 ms).
 
-The forced pair only works while the first residue, as the comparator sees it, lies between
-about +2 and +21 mV. Below that range the comparator is low when the fine ramp starts and
-cannot rise within the 12.5 ns before the first fine sample, so F reads 0. Above it the hold
-at k + 1 does not trip within the 64 fine cycles. Place the calibration level 14 mV below
-step 14 (0.964 V) so that the window is centred for a pedestal of about -2 mV. The window
-is 20 mV wide, so comparator offsets within about 10 mV either way are calibrated and
-offsets of 12 mV are not (see the model tests).
+A forced hold can leave the held level below the pixel, so that comp is low when the fine
+ramp starts and rises only after the ramp's 8 mV start step has given it enough overdrive. A
+forced conversion therefore counts only once comp has been seen high in the fine phase. The
+hold at k + 1 trips within the 64 fine cycles only while the first residue, as the
+comparator sees it, stays below about +21 mV. Place the calibration level 14 mV below step
+14 (0.964 V), so that offsets up to about 10 mV either way are calibrated at both ends of
+the untrimmed spread. Three of the model's offset cases at 10 and 12 mV are listed misses
+(`tests/model/misses.txt`).
+
+A search whose span is still more than half an LSB long at code 63, or short at code 0, has
+run out of trim range. The controller then raises `cal_error` and keeps `trim_in` on the
+trim DAC.
 
 ### Model
 
@@ -228,13 +234,19 @@ model's tests, and `make noise-budget` repeats the search over 40 fixed seeds.
 | Bench | Deck | Figures |
 |---|---|---|
 | column | `benches/column.sp` | digital CDS at 5%, 50% and 95% of full scale, each point one reset and four signal conversions a quarter LSB apart: `cds_error_lsb`, `midscale_lsb`, `power_uw` (VDDA over the whole run), `oxide_v` |
-| seam | `benches/seam.sp` | 16 conversions half an LSB apart across the decision between holding step 14 and step 15: `max_step_lsb`, `reversals` |
-| boundary | `benches/boundary.sp` | holds forced at k and k + 1 at steps 1, 14 and 29, error from interpolated trip times: `untrimmed_lsb` |
+| seam | `benches/seam.sp` | 12 conversions half an LSB apart across the decision between holding step 14 and step 15: `max_step_lsb`, `reversals` |
+| boundary | `scripts/boundary_bench.tcl`, `benches/boundary_*.inc` | characterisation of the column's own devices for the model, the search on the model, then holds forced at k and k + 1 at steps 14, 1 and 29 at the mid and the found code, errors from interpolated trip times: `error_lsb`, `untrimmed_lsb`, `agreement_lsb`, `trim_code` |
+| decision | `benches/decision.sp` | the coarse decision near step 14: overdrive needed at the falling edge, the held level's kick, and the fine range left by a late decision: `overdrive_mv`, `kick_mv`, `fine_margin_mv` |
 | noise | `benches/noise.sp` | .noise on the comparator and CS stage at the trip point, referred to the input by the gain at 1 kHz: `input_uv` |
 | delay | `benches/delay.sp` | the fine ramp at 39.2 mV/us through 1 kOhm, from the static trip point to comp: `fine_ns` |
-| sampler | `benches/sampler.sp` | pedestal, its change over 0.5 to 1.5 V, on resistance and oxide stress of the sampler |
+| sampler | `benches/sampler.sp` | nine conversions spaced as the controller spaces them: pedestal at steps 0/1, 14/15 and 30/31, its change, the held level's drift over the fine phase, on resistance and oxide stress |
 | trim | `benches/trim.sp` | fine tail at every trim code |
 | convert | `benches/convert.sp` | one reset and one signal conversion, for `make convert` |
+
+The column, seam and convert benches run through `scripts/calibrated_bench.tcl`: it
+characterises the column at the mid code with the middle pair of forced holds, runs the
+search on the model, and then runs the deck at the code found, because the specification's
+CDS rows are after calibration. Each bench runs the search it needs, and none shares results.
 
 Every bench feeds the column through the bench's source impedances with real edges: the
 pixel as a source follower with a 2 kOhm output, both ramps and VREF through 1 kOhm, and
@@ -256,8 +268,10 @@ sampler's devices to 2.5 V. The probes are generated from the netlists by
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the column top |
 | `rtl/` | the controller in SystemVerilog and its co-simulation wrapper |
+| `model/` | the real-number model of the column and its Icarus benches |
 | `benches/` | ngspice decks, one a bench, and their shared fixtures |
-| `measure/`, `scripts/` | measurement code and post scripts in Tcl, and the probe generator |
+| `measure/`, `scripts/` | measurement code, bench drivers and post scripts in Tcl, the probe generator, and the table writers of the long sweeps |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the measurement tests, and the planted faults in `tests/faults/` |
-| `doc/` | the design review findings and the design failures met |
+| `sweeps/` | the configuration of the crossed corners, run by a make target outside CI |
+| `tests/` | the measurement and model tests, their hand-written and generated cases, and the planted faults in `tests/faults/` |
+| `doc/` | the design review findings, the design failures met, and the records of the long sweeps |
