@@ -15,19 +15,10 @@ module boundary_bench;
   logic [3:0] dither;
   real        level_mv;
   real        coarse_mv;
-  real        fine_mv;
-  real        fine_slope;
-  real        vref_mv;
-  real        pixel_mv;
 
-  column_sources #(.PERIOD_NS(PERIOD_NS), .FIRST_NS(FIRST_NS)) sources (
-    .dither(dither), .level_mv(level_mv), .clk(clk), .coarse_mv(coarse_mv),
-    .fine_mv(fine_mv), .fine_slope(fine_slope), .vref_mv(vref_mv), .pixel_mv(pixel_mv)
-  );
-
-  column_model model (
-    .hold_l(hold_l), .trim(trim), .coarse_mv(coarse_mv), .fine_mv(fine_mv),
-    .fine_slope(fine_slope), .vref_mv(vref_mv), .pixel_mv(pixel_mv), .comp(comp)
+  column_fixture #(.PERIOD_NS(PERIOD_NS), .FIRST_NS(FIRST_NS)) column (
+    .dither(dither), .level_mv(level_mv), .hold_l(hold_l), .trim(trim), .clk(clk),
+    .comp(comp), .coarse_mv(coarse_mv)
   );
 
   int  steps [PAIRS];

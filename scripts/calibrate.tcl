@@ -95,7 +95,8 @@ proc ::calibrate::compile {options} {
     variable ::root
     set run [dict get $options run]
     set model [file join $::root model]
-    set sources [list [file join $model column_model.sv] [file join $model column_sources.sv]]
+    set sources [list [file join $model column_fixture.sv] [file join $model column_model.sv] \
+                     [file join $model column_sources.sv]]
     run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model \
         -P calibration_bench.PAIRS=[dict get $options pairs] -o calibration.vvp \
         [file join $model calibration_bench.sv] {*}$sources \

@@ -6,8 +6,8 @@ set folder [scratch_folder inputs]
 # Compile the boundary bench once
 set model [file join $project_root model]
 exec iverilog -g2012 -Wno-timescale -I $model -o [file join $folder boundary.vvp] \
-    [file join $model boundary_bench.sv] [file join $model column_model.sv] \
-    [file join $model column_sources.sv]
+    [file join $model boundary_bench.sv] [file join $model column_fixture.sv] \
+    [file join $model column_model.sv] [file join $model column_sources.sv]
 set good [::synthetic::write [file join $folder good.txt]]
 
 # Run the model on a parameter file, returning its status and first fatal line
