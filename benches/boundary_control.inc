@@ -37,6 +37,19 @@ if characterise > 0
   dc vcode 0 63 1 vresidue -8m 56m 16m
   let fine_mv = (1.0 - v(fine_source))*1000
   let servo_error = v(xcol.out1) - v(target)
+  let worst_error = vecmax(abs(servo_error))
+
+  * A point where Newton gave up can fall back to gmin stepping and land on a
+  * false state with the servo at its limit (slow_cold, seed 5, code 3). Sweep
+  * again with more iterations a point only then, because it costs about four
+  * times as long.
+  if worst_error > 1e-4
+    echo "fine table: servo missed by $&worst_error V, sweeping again"
+    option itl2=200
+    dc vcode 0 63 1 vresidue -8m 56m 16m
+    let fine_mv = (1.0 - v(fine_source))*1000
+    let servo_error = v(xcol.out1) - v(target)
+  end
   wrdata fine_table.txt v(code) v(residue) fine_mv servo_error
 
   * Input noise at the trip, mid code and 14 mV of residue, for the model's
