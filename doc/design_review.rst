@@ -177,7 +177,7 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - Each bench keeps its characterisation and forced holds in sessions of one circuit
        text, the column, seam and convert benches characterise with the middle pair
        alone, and the README gives each bench's CPU time.
-     - The whole CI run's CPU time, recorded in the README.
+     - The clean-clone run took 172 core-minutes (see K5).
    * - N4
      - Three boundaries cannot show a kink in the held level between steps.
      - major
@@ -225,6 +225,8 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - The calibrated boundary, column and seam benches took about 151 core-minutes at
        three corners on the first measurement, over the budget with the rest of CI.
      - major
-     - Measured on the whole CI run; see the README for the figures and pending for what
-       is left.
-     - The whole CI run's CPU time, recorded in the README.
+     - The boundary transients take a largest step of 1 ns (0.03 LSB against 0.5 ns), the
+       fine table a 16 mV residue grid, and the seam bench 12 levels instead of 16. The
+       whole clean-clone run still took 172 core-minutes against about 150; shorter forced
+       conversions are not built, and this is listed as pending (``ci_cpu_time``).
+     - The clean-clone run's CPU time and each bench's share, recorded in the README.

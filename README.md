@@ -28,48 +28,71 @@ is logic on VDDL, 1.08 to 1.32 V. The junction range is -40 to 85 C.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE of kit devices, with
-junction areas and estimated wire loads) unless it says otherwise. No block is laid out
-yet, so no figure comes from an extracted layout, and the real-number model does not exist
-yet. The trim code on every transistor bench is the mid code, 32, because the calibration
-search does not exist yet.
+junction areas and estimated wire loads) or from the model, as its row says. No block is
+laid out yet, so no figure comes from an extracted layout. Every transistor bench that the
+specification judges after calibration (column, seam, boundary) first characterises the
+column's own devices at its corner and seed, runs the trim search on the model, and then
+converts on transistors at the code found.
 
 All figures in this table come from one run of `.ci/run` (which runs `make test`, and with
-it `signoff run signoff/column.toml`) on a clean clone of commit `ee55f02`, on the
-schematic, on 2026-12-20. The worst value over the corners (tt, slow_cold, fast_hot) is given
-unless a row names one corner. "Own" rows are the project's own limits, not the
-specification's.
+it `signoff run signoff/column.toml`) on a clean clone of commit `03b880f`, on 2026-12-20.
+The worst value over the corners (tt, slow_cold, fast_hot) is given unless a row names one
+corner, and the boundary rows cover the five seeds of the mismatch set at each corner.
+"Own" rows are the project's own limits, not the specification's.
 
-| Row | Limit | Result | Corner of the worst value | Status |
+| Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 3.125 LSB | tt | met, at the mid trim code, before calibration |
-| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 3.625 LSB | slow_cold | met, mid trim code |
-| Midscale against the 5% to 95% line, typical | 1.5 LSB | 0.125 LSB | tt | met, mid trim code |
-| Midscale, every corner | 3 LSB | 1.0 LSB | slow_cold | met, mid trim code |
-| Boundary step error after calibration | 0.5 LSB | not measured | | open: no calibration search yet |
-| Boundary step error before trim (reported) | none | -1.14 to +3.96 LSB | five seeds at each corner | reported |
-| Model against transistors | 0.25 LSB | not measured | | open: no model yet |
-| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 209 uV rms | fast_hot, 85 C | met (an estimate from .noise) |
-| Comparator noise, stretch | 150 uV rms | 209 uV rms | fast_hot, 85 C | missed, gates nothing |
-| Comparator delay at the fine slope | 60 ns | 36.6 ns | fast_hot, 85 C | met |
-| Analog column power, typical | 270 uW | 241.6 uW | tt | met |
-| DNL on the model | 0.8 LSB | not measured | | open: no model yet |
+| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 1.375 LSB | tt | met, at the calibrated code |
+| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 2.625 LSB | fast_hot | met |
+| Midscale against the 5% to 95% line, typical | 1.5 LSB | 1.0 LSB | tt | met |
+| Midscale, every corner | 3 LSB | 1.625 LSB | fast_hot | met |
+| Boundary step error after calibration (`boundary_error`) | 0.5 LSB | 1.12 LSB | slow_cold, seed 1 | missed, at step 1 (see below) |
+| Boundary step error before trim (`boundary_untrimmed`, reported) | 0.5 LSB, stretch | 1.04 LSB | slow_cold, seed 4 | reported, gates nothing |
+| Model against transistors (`model_agreement`) | 0.25 LSB | 0.18 LSB | fast_hot, seed 1 | met, but at the mid code the model is fitted on the same holds (see Model) |
+| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 117.4 uV rms | slow_cold, 85 C | met (an estimate from .noise) |
+| Comparator noise, stretch | 150 uV rms | 117.4 uV rms | slow_cold, 85 C | met |
+| Comparator delay at the fine slope | 60 ns | 38.0 ns | fast_hot, 85 C | met |
+| Analog column power, typical | 270 uW | 266.5 uW | tt, at the calibrated code | met |
+| DNL on the model | 0.8 LSB | not measured | | open: no linearity bench yet |
 | Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.74 V | fast_hot | met |
 | Code step across the step 14 decision (own) | 1 LSB | 1 LSB | every corner | met |
-| Code reversals across the step 14 decision (own) | 0 | 1 | every corner | missed: codes step back 2 to 3 LSB there |
-| Sampler pedestal at the comparator trip (own) | 2 mV | 4.57 mV | slow_cold | missed |
-| Sampler pedestal change over 0.5 to 1.5 V (own) | 0.1% | 0.185% | fast_hot | missed |
-| Sampler pedestal change over one step (own) | 0.03 LSB | 2.65 LSB | slow_cold | missed |
-| Sampler on resistance (own) | 10 kOhm | 3.64 kOhm | slow_cold | met |
-| Sampler gate-oxide voltage (own) | 2.5 V | 2.45 V | fast_hot | met |
+| Code reversals across the step 14 decision (own) | 0 | 0 | every corner | met |
+| Sampler pedestal at the comparator trip (own) | 2 mV | 3.19 mV | fast_hot | missed |
+| Sampler pedestal change over the range (own) | 0.1% | 0.346% | fast_hot | missed |
+| Sampler pedestal change over one step (own) | 0.03 LSB | 3.80 LSB | fast_hot | missed, between steps 0 and 1 |
+| Held level's drift over the fine phase (own) | 0.05 LSB | 0.052 LSB | tt | missed |
+| Sampler on resistance (own) | 10 kOhm | 8.11 kOhm | slow_cold | met |
+| Sampler gate-oxide voltage (own) | 2.5 V | 2.46 V | fast_hot | met |
+| Fine range left by a late coarse decision (own) | 12 mV at least | 11.74 mV | slow_cold | missed |
 | Fine tail at trim code 0 over nominal (own) | 0.75 at most | 0.747 | slow_cold | met |
 | Fine tail at trim code 63 over nominal (own) | 1.25 at least | 1.252 | slow_cold | met |
 | Non-monotonic trim codes (own) | 0 | 0 | every corner | met |
 
-The controller's self-checking bench, its reset test and its OpenROAD flow do not exist yet,
-so their rows are open as well.
+Per seed, the boundary bench gave the following (worst of steps 14, 1 and 29, in LSB, and
+the trim code found):
 
-Rows that are not met, and parts that are not built, are listed with their reasons in
-`signoff/pending`, which every CI run prints.
+| Corner | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 |
+|---|---|---|---|---|---|
+| tt, after calibration | 0.91 (36) | 0.95 (36) | 0.68 (33) | 0.94 (33) | 0.58 (34) |
+| tt, at the mid code | 0.77 | 0.78 | 0.52 | 0.78 | 0.25 |
+| slow_cold, after calibration | 1.12 (36) | 1.12 (36) | 0.95 (33) | 1.04 (32) | 0.68 (33) |
+| slow_cold, at the mid code | 0.79 | 0.77 | 0.78 | 1.04 | 0.50 |
+| fast_hot, after calibration | 0.54 (35) | 0.77 (36) | 0.55 (33) | 0.55 (32) | 0.36 (33) |
+| fast_hot, at the mid code | 0.71 | 0.70 | 0.35 | 0.55 | 0.24 |
+
+The model agreed with the transistors within 0.07 to 0.18 LSB at every corner and seed, at
+the mid and at the found code.
+
+After calibration steps 14 and 29 hold within 0.16 LSB everywhere. Step 1 carries the miss:
+the held levels at steps 1 and 2 differ by 0.4 to 0.9 mV near 0.56 V, where only the switch
+NMOS conducts, and a calibration at step 14 cannot see it. The model tracks it, because it
+takes the held level at each measured step from the characterisation.
+
+The controller's self-checking bench, its reset test and its OpenROAD flow do not exist yet,
+so their rows are open as well. Rows that are not met, and parts that are not built, are
+listed with their reasons in `signoff/pending`, which every CI run prints. The model's own
+tests (`make test-model`) list three misses at comparator offsets of 10 and 12 mV in
+`tests/model/misses.txt`.
 
 ## Getting started
 
@@ -85,12 +108,13 @@ Convert a pixel level on the transistor column at the typical corner and print i
 make convert PIXEL=0.8
 ```
 
-It converts a reset level of 1.470 V and then the signal level `PIXEL` (0.970 V if you leave
-it out), with the controller co-simulated in ngspice, and prints the two codes and the CDS
-code. The run above, on commit `ee55f02`, printed:
+It characterises the column, runs the trim search on the model, and then converts a reset
+level of 1.470 V and the signal level `PIXEL` (0.970 V if you leave it out) at the code found,
+with the controller co-simulated in ngspice. It prints the two codes, the CDS code and the
+trim code. A run on commit `03b880f` printed:
 
 ```
-convert tt signal=0.8: reset_code=975, signal_code=304, cds_code=671
+convert tt signal=0.8: reset_code=970, signal_code=301, cds_code=669, trim_code=35
 ```
 
 The ideal CDS code is 670, because one code is 1.00 mV at the input. `CORNER=slow_cold` or
@@ -102,8 +126,31 @@ Run all the tests (the measurement code's own tests and the whole sign-off at ev
 make test
 ```
 
-`.ci/run` installs the packages it needs and calls `make test`. The whole run took 919 s on
-the 8-core machine that made the results above, with an empty home folder.
+`.ci/run` installs the packages it needs and calls `make test`. The clean-clone run of the
+results above took 1540 s of wall time and 172 core-minutes of CPU (user and system) on an
+8-core machine, with an empty home folder. That is more than the project's aim of about 150
+core-minutes, which keeps CI inside two hours on a machine with 2 cores, and it is listed in
+`signoff/pending`. Each bench's share, from the same run, in core-minutes over all of its
+corners and seeds:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| boundary | 15 (3 corners x 5 seeds) | 66.8 |
+| column | 3 | 34.9 |
+| seam | 3 | 30.7 |
+| decision | 3 | 22.2 |
+| sampler | 3 | 11.4 |
+| delay | 6 (3 corners x 2 temperatures) | 2.1 |
+| trim | 3 | 1.1 |
+| noise | 6 (3 corners x 2 temperatures) | 0.5 |
+
+The measurement and model tests, the build and the planted fault take the rest.
+
+The longer sweeps are make targets outside CI, and each writes its results, misses too, to
+`doc/`. `make crossed-corners` runs each block's shortest bench at the crossed corners of
+`sweeps/crossed.toml` (`doc/crossed_corners.md`). `make boundary-seeds` runs the boundary
+bench over 30 seeds at each corner (`doc/boundary_seeds.md`); it has not been run yet.
+`make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works
 
@@ -218,7 +265,19 @@ ramp reaches VREF - u(r, trim)). Its parameter file has one `NAME VALUE...` line
 | fine_mv | 64 lines, a trim code and the fine input below VREF at the static trip at each residue |
 
 A missing, empty or garbled file, a missing name, a wrong count or a value out of range stops
-the model with a message. Run the search on a parameter file with
+the model with a message.
+
+The boundary, column, seam and convert benches write the parameter file from a
+characterisation of the column's own devices, simulated through the run's header and netlist
+at its corner and seed (`scripts/calibration_support.tcl`, `benches/boundary_*.inc`). With the
+sampler tracking, dc sweeps find the comparator's rising and falling static trips with the
+fine input at VREF, and a servo on out1 tabulates the fine input at the static trip for every
+trim code at residues of -8 to +56 mV in 16 mV steps. .noise at the trip gives the trip noise,
+taken at out1 and so higher than the noise bench's figure at out2. Forced holds at the mid
+code give the held level at the trip at each measured step (the others are interpolated) and
+the fine delay against the static trip. The held levels and the delay are fitted on the same
+holds that the boundary bench then compares the model with at the mid code, so only the
+agreement at the calibrated code is a prediction (see `signoff/pending`). Run the search on a parameter file with
 
 ```
 tclsh scripts/calibrate.tcl --parameters FILE --level 964 --seed 1 --noise on --run /tmp/run
@@ -254,7 +313,8 @@ the 40 MHz clock with 200 ps edges. The noise figure is an estimate from .noise,
 ngspice has no periodic noise analysis, and its devices are silent in a transient.
 
 The measurement code (`measure/`, `scripts/*_figures.tcl`) has its own tests in
-`tests/measure/`, on synthetic waveforms and codes with known answers.
+`tests/measure/`, on synthetic waveforms and codes with known answers, and the model and
+the search have theirs in `tests/model/`. `tests/suite.tcl` runs each suite.
 
 `oxide_v` is the largest of |Vgs|, |Vgd| and |Vgb| of every sg13_hv device in the column
 over the whole CDS run. The kit rates sg13_hv gate oxide at 3.3 V and its models do not flag
