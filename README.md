@@ -9,7 +9,9 @@ pixel and the held coarse level drive one PMOS pair, the fine ramp and VREF driv
 pair, and the two pairs sum their currents into one mirror load. No holding capacitor sits in
 series with the fine ramp, so the fine slope is not divided down. A 6-bit current DAC trims
 the fine pair's tail over 0.75 to 1.25 of nominal, so that 32 fine codes can be made to span
-exactly one coarse step. Full scale is 1.0 V, from 0.50 to 1.50 V at the pixel.
+exactly one coarse step. The controller finds that code at start-up with a binary search over
+forced pairs of conversions at the bottom and top of one coarse step. Full scale is 1.0 V,
+from 0.50 to 1.50 V at the pixel.
 
 The analog blocks are thick-oxide (sg13_hv) devices on VDDA, 3.0 to 3.6 V. The controller
 is logic on VDDL, 1.08 to 1.32 V. The junction range is -40 to 85 C.
