@@ -230,3 +230,12 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        whole clean-clone run still took 172 core-minutes against about 150; shorter forced
        conversions are not built, and this is listed as pending (``ci_cpu_time``).
      - The clean-clone run's CPU time and each bench's share, recorded in the README.
+   * - X1
+     - The crossed corners (``make crossed-corners``, ``doc/crossed_corners.md``) put 2.59
+       and 2.70 V on a sampler gate oxide at 3.6 V and -40 C with fast or slow devices,
+       because the drive rail follows half VDDA plus a PMOS Vsg that grows in the cold.
+     - major
+     - Not yet fixed. A rail referred to a fixed voltage rather than to half VDDA would
+       hold it below 2.5 V. Listed with the crossed-corner drift and decision margins.
+     - The crossed-corner record; the column still converts a CDS of 500 for an ideal
+       500 at all eight crossed corners.

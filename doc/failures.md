@@ -140,6 +140,11 @@ and step 0 is held 12.5 ns later, while settling takes about 15.8 ns. Its held l
 2.3 mV high, which alone sets the step-pedestal and pedestal-change figures; the pairs at steps
 14/15 and 30/31 change by 0.008 to 0.063 LSB.
 
+**Drive rail too high in the cold at 3.6 V.** The follower's gate sits at half VDDA, and its
+Vsg grows at -40 C, so the rail reached 2.42 V at ff and 2.55 V at ss with VDDA = 3.6 V, and a
+sampler gate oxide saw 2.59 and 2.70 V against the 2.5 V that the sampler's rows allow (crossed
+corners). Not fixed yet, and listed.
+
 ## Bias and trim DAC
 
 **pbias at VDDA.** The trim mirror drained into a dangling net. It now drains into pbias.
