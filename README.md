@@ -150,7 +150,11 @@ The measurement and model tests, the build and the planted fault take the rest.
 
 The longer sweeps are make targets outside CI, and each writes its results, misses too, to
 `doc/`. `make crossed-corners` runs each block's shortest bench at the crossed corners of
-`sweeps/crossed.toml` (`doc/crossed_corners.md`). `make boundary-seeds` runs the boundary
+`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on 2026-12-20 found the column
+converting a CDS of 500 for an ideal 500 at all eight crossings, with noise, delay and the
+trim range inside their rows, and four misses that are listed in `signoff/pending`: the
+sampler's gate oxide at 3.6 V and -40 C (2.59 and 2.70 V against 2.5 V), its drift at three
+crossings, and the decision margin at three. `make boundary-seeds` runs the boundary
 bench over 30 seeds at each corner (`doc/boundary_seeds.md`); it has not been run yet.
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
