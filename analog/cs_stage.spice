@@ -5,7 +5,7 @@ xamp drain out1 vss vss sg13_hv_nmos w=4u l=1u ng=2        ; half the comparator
 
 * Cascode on VDDL, so that xamp's drain stays below 0.5 V. Without it out2 at
 * VDDA put 3.24 V across xamp's gate and drain at 3.3 V. The gate stays off
-* vmid, which biases the sampler's switch wells, so that out2's full swing
+* vmid, which biases the sampler's shifter cascodes, so that out2's full swing
 * does not couple into it.
 xcascode out2 vddl drain vss sg13_hv_nmos w=8u l=1u ng=2   ; twice xamp, its Vgs leaves xamp about 0.15 V at VDDL = 1.08 V
 

@@ -24,8 +24,9 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        every boundary error from -0.74 to +0.77 LSB, so a search on whole codes ends up to
        0.85 LSB off, and a binary search stops up to a whole trim step away.
      - blocking
-     - Each pass sums 16 pairs with the calibration level dithered by 1/16 LSB and
-       compares the sum with 512; a seventh pass keeps the better neighbour. The boundary
+     - Each pass sums forced pairs with the calibration level dithered by 1/16 LSB and
+       compares the sum with 32 per pair; a seventh pass keeps the better neighbour. A pass
+       converts 64 pairs, not 16 (see N5). The boundary
        bench measures from interpolated trip times, never from counts.
      - The model tests on synthetic spans and levels with known codes (``make test-model``,
        search cases), and the boundary bench, which measures from interpolated trip times
