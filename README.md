@@ -132,7 +132,8 @@ make test
 results above took 1540 s of wall time and 172 core-minutes of CPU (user and system) on an
 8-core machine, with an empty home folder. That is more than the project's aim of about 150
 core-minutes, which keeps CI inside two hours on a machine with 2 cores, and it is listed in
-`signoff/pending`. Each bench's share, from the same run, in core-minutes over all of its
+`signoff/pending`. A second clean-clone run, on commit `1ab7358` (documents only after
+`03b880f`), gave identical figures in 1376 s and 153 core-minutes. Each bench's share, from the same run, in core-minutes over all of its
 corners and seeds:
 
 | Bench | Runs | CPU |
