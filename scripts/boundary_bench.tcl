@@ -54,5 +54,6 @@ set offset_tolerance 1e-6
     ::measure::post::figure untrimmed_lsb [expr {abs($untrimmed_worst)}]
     ::measure::post::figure agreement_lsb $agreement
     ::measure::post::figure trim_code $found %d
+    ::measure::post::figure cal_error [dict get $search failed] %d
     ::measure::post::figure offset_mv [expr {$first * 1000.0}]
 }

@@ -86,4 +86,5 @@ proc deck_body {path} {
         error "[file tail $post] failed"
     }
     ::measure::post::figure trim_code $code %d
+    ::measure::post::figure cal_error [dict get $search failed] %d
 }

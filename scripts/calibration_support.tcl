@@ -165,7 +165,10 @@ proc ::calibration::search {folder parameter_file} {
     if {![regexp -line {^found_trim = (\d+)$} $output -> found]} {
         error "the search printed no found trim"
     }
-    set result [dict create code $found]
+    if {![regexp -line {^cal_error = ([01])$} $output -> failed]} {
+        error "the search printed no calibration error flag"
+    }
+    set result [dict create code $found failed $failed]
     foreach {name code} [list found $found mid $mid_code] {
         set pattern "^calibrate: boundary error at trim $code: step 1 (\\S+), step 14 (\\S+), step 29 (\\S+) LSB\$"
         if {![regexp -line $pattern $output -> bottom middle top]} {
@@ -178,6 +181,10 @@ proc ::calibration::search {folder parameter_file} {
             progress $line
         }
     }
-    progress "found trim code $found"
+    if {$failed} {
+        progress "the search ran out of trim range, so the column keeps trim code $found"
+    } else {
+        progress "found trim code $found"
+    }
     return $result
 }
