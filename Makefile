@@ -11,14 +11,26 @@ COSIM_LIB := $(COSIM_DIR)/column_controller_cosim.so
 COSIM_SOURCES := rtl/column_controller_cosim.v rtl/column_controller.sv
 OXIDE_PROBES := build/column_oxide.inc build/sampler_oxide.inc
 BLOCKS := $(wildcard analog/*.spice)
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim probes convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
+.PHONY: all cosim probes layout convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
 
-all: cosim probes
+all: cosim probes layout
 
 cosim: $(COSIM_LIB)
 
 probes: $(OXIDE_PROBES)
+
+layout: $(LAYOUTS)
+
+# Draw one block from its Magic script, which writes build/layout/NAME.gds
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -f $@
 
 # vlnggen names the library after the first .v file and refuses to run next
 # to a stale inputs.h, so it runs in a fresh build folder.
