@@ -82,8 +82,7 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Stack Via1 beside Via2 and bridge them on Metal2, because Magic keeps
-# only one contact type where the two would overlap
+# Via1 beside Via2, joined on Metal2
 proc stack {x y} {
     via1 [expr {$x - 0.45}] $y
     rect m2 [expr {$x - 0.6}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
@@ -161,7 +160,7 @@ for {set band 0} {$band < $rows} {incr band} {
     set tap_y [expr {$y + $tap_rise}]
     set right [expr {$array_left + 8 * $unit_pitch}]
 
-    # Lay the metal before any contact, so that no paint covers a cut
+    # Lay the tracks and the tap metal
     foreach net $channel_nets {
         track [expr {$gate_trunk_x - 0.5}] $channel_right [channel_y $band $net]
     }
