@@ -15,8 +15,10 @@ xfine mirror fine tail_fine tail_fine sg13_hv_pmos w=20u l=0.5u ng=4      ; matc
 xdiode mirror mirror vss vss sg13_hv_nmos w=8u l=1u ng=2  ; 20 uA at about 0.85 V at tt, short L keeps the CS gate small
 xload out1 mirror vss vss sg13_hv_nmos w=8u l=1u ng=2     ; matches xdiode
 
-* Bridge out1 to the diode node, so that the first stage has a gain of 6 to 16.
+* Bridge out1 to the diode node, so that the first stage has a gain of 3 to 8.
 * Without it out1 swings about 0.8 V past its trip level, and a fine decision
-* took over 100 ns in simulation.
-xbridge out1 mirror vss rhigh w=0.5u l=62u  ; 200 kOhm, sets the gain against speed, CS offset and noise
+* took over 100 ns in simulation. At 200 kOhm out1 rose to within 0.1 V of the
+* coarse tail at low pixel levels, so the coarse device went into triode and
+* its common source moved the held level by up to 0.9 mV before the fine trip.
+xbridge out1 mirror vss rhigh w=0.5u l=31u  ; 100 kOhm keeps out1 0.18 V below the coarse tail near 0.59 V, and decisions within 20 ns at 7 mV
 .ends comparator

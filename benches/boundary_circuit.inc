@@ -32,6 +32,7 @@
 .csparam period={period}
 .csparam tend={tend}
 .csparam conversions={conversions}
+.csparam ramp_delay={ramp_delay}
 
 * fine trim code from one source, so that a dc sweep can step every code
 vcode code 0 {trim_code}
@@ -66,9 +67,10 @@ cservo servo 0 1
 rservo servo 0 1e9 noisy=0
 .nodeset v(servo)=0
 
-* forced hold: asserted on the falling edge of cycle k, released on that of cycle 95
-.func hold_on(n, k) {first + n*span + (k + 0.5)*period}
-.func hold_off(n) {first + n*span + 95.5*period}
+* forced hold: asserted on the rising edge that ends cycle k, released on
+* the one that ends cycle 95
+.func hold_on(n, k) {first + n*span + (k + 1)*period}
+.func hold_off(n) {first + (n + 1)*span}
 vhold hold_logic 0 pwl(
 + 0 0
 + {hold_on(0, step_middle)} 0 {hold_on(0, step_middle) + 200p} {vddl}
@@ -86,13 +88,13 @@ vhold hold_logic 0 pwl(
 + )
 xbuffer_hold vddl vss hold_logic hold_l drive_buffer
 
-* Pixel source follower, 2 kOhm output. Each level is set 4 ns before its
-* pair starts, and the static mode holds the middle level. The source
+* Pixel source follower, 2 kOhm output. Each level is set 1 ns after its
+* pair's first edge, and the static mode holds the middle level. The source
 * resistors are noiseless, so .noise holds the column's own noise.
 vpixel pixel_source 0 dc {level_middle} ac 1 pwl(
 + 0 {level_middle}
-+ {first + 2*span - 4n} {level_middle} {first + 2*span - 2n} {level_bottom}
-+ {first + 4*span - 4n} {level_bottom} {first + 4*span - 2n} {level_top}
++ {first + 2*span + 1n} {level_middle} {first + 2*span + 3n} {level_bottom}
++ {first + 4*span + 1n} {level_bottom} {first + 4*span + 3n} {level_top}
 + )
 rpixel pixel_source pix 2k noisy=0
 

@@ -89,7 +89,7 @@ while index < conversions
     let step = step_top + (index - 2*pair)
     let level = level_top
   end
-  let fine_start = first + index*span + 32*period
+  let fine_start = first + index*span + 32*period + ramp_delay
   let fine_end = first + (index + 1)*span
   echo "hold $&step $&level $&fine_start $&fine_end" >> plan.txt
   let index = index + 1

@@ -29,23 +29,23 @@ Column converter, digital CDS at 5, 50 and 95 percent of full scale
 vstart start 0 pulse(0 {vddl} {first - period/2} 200p 200p {period - 0.4n} {span})
 vsample_reset sample_reset 0 pulse(0 {vddl} {first - period/2} 200p 200p {period - 0.4n} {5*span})
 
-* pixel source follower, 2 kOhm output; levels change in the last cycle of the previous conversion
+* pixel source follower, 2 kOhm output; levels change 1 ns after a conversion's first edge
 vpixel pixel_source 0 pwl(
 + 0 {reset}
-+ {first + 1*span - 5n} {reset}           {first + 1*span - 3n} {signal_low}
-+ {first + 2*span - 5n} {signal_low}      {first + 2*span - 3n} {signal_low - dither}
-+ {first + 3*span - 5n} {signal_low - dither}    {first + 3*span - 3n} {signal_low - 2*dither}
-+ {first + 4*span - 5n} {signal_low - 2*dither}  {first + 4*span - 3n} {signal_low - 3*dither}
-+ {first + 5*span - 5n} {signal_low - 3*dither}  {first + 5*span - 3n} {reset}
-+ {first + 6*span - 5n} {reset}           {first + 6*span - 3n} {signal_mid}
-+ {first + 7*span - 5n} {signal_mid}      {first + 7*span - 3n} {signal_mid - dither}
-+ {first + 8*span - 5n} {signal_mid - dither}    {first + 8*span - 3n} {signal_mid - 2*dither}
-+ {first + 9*span - 5n} {signal_mid - 2*dither}  {first + 9*span - 3n} {signal_mid - 3*dither}
-+ {first + 10*span - 5n} {signal_mid - 3*dither} {first + 10*span - 3n} {reset}
-+ {first + 11*span - 5n} {reset}          {first + 11*span - 3n} {signal_high}
-+ {first + 12*span - 5n} {signal_high}    {first + 12*span - 3n} {signal_high - dither}
-+ {first + 13*span - 5n} {signal_high - dither}   {first + 13*span - 3n} {signal_high - 2*dither}
-+ {first + 14*span - 5n} {signal_high - 2*dither} {first + 14*span - 3n} {signal_high - 3*dither}
++ {first + 1*span + 1n} {reset}           {first + 1*span + 3n} {signal_low}
++ {first + 2*span + 1n} {signal_low}      {first + 2*span + 3n} {signal_low - dither}
++ {first + 3*span + 1n} {signal_low - dither}    {first + 3*span + 3n} {signal_low - 2*dither}
++ {first + 4*span + 1n} {signal_low - 2*dither}  {first + 4*span + 3n} {signal_low - 3*dither}
++ {first + 5*span + 1n} {signal_low - 3*dither}  {first + 5*span + 3n} {reset}
++ {first + 6*span + 1n} {reset}           {first + 6*span + 3n} {signal_mid}
++ {first + 7*span + 1n} {signal_mid}      {first + 7*span + 3n} {signal_mid - dither}
++ {first + 8*span + 1n} {signal_mid - dither}    {first + 8*span + 3n} {signal_mid - 2*dither}
++ {first + 9*span + 1n} {signal_mid - 2*dither}  {first + 9*span + 3n} {signal_mid - 3*dither}
++ {first + 10*span + 1n} {signal_mid - 3*dither} {first + 10*span + 3n} {reset}
++ {first + 11*span + 1n} {reset}          {first + 11*span + 3n} {signal_high}
++ {first + 12*span + 1n} {signal_high}    {first + 12*span + 3n} {signal_high - dither}
++ {first + 13*span + 1n} {signal_high - dither}   {first + 13*span + 3n} {signal_high - 2*dither}
++ {first + 14*span + 1n} {signal_high - 2*dither} {first + 14*span + 3n} {signal_high - 3*dither}
 + )
 rpixel pixel_source pix 2k
 

@@ -22,7 +22,7 @@ vstart start 0 pulse(0 {vddl} {first - period/2} 200p 200p {period - 0.4n} {span
 vsample_reset sample_reset 0 pulse(0 {vddl} {first - period/2} 200p 200p {period - 0.4n} {4*span})
 
 * pixel source follower, 2 kOhm output
-vpixel pixel_source 0 pwl(0 {reset} {first + span - 5n} {reset} {first + span - 3n} {signal})
+vpixel pixel_source 0 pwl(0 {reset} {first + span + 1n} {reset} {first + span + 3n} {signal})
 rpixel pixel_source pix 2k
 
 * column, controller, ramps and supplies

@@ -1,4 +1,4 @@
-Coarse decision at the falling edge and the held level after it
+Coarse decision at the sampling edge and the held level after it
 
 .include analog/column.spice
 
@@ -16,10 +16,11 @@ Coarse decision at the falling edge and the held level after it
 .csparam level={level}
 .csparam logic={vddl}
 
-* Falling edge of the clock, 12.6 ns after the step at mid-swing. The
+* Rising edge that ends the step's cycle, 20.1 ns after the step at
+* mid-swing, because the staircase steps 5 ns after its own edge. The
 * controller's input bridge, its co-simulated flip-flop and its output
 * bridge add 0.25 ns before the drive buffer sees hold.
-.param edge={(step - start_cycle + 0.5)*period + 0.1n}
+.param edge={(step - start_cycle + 1)*period + 0.1n}
 .param fine_start={(32 - start_cycle)*period}
 .csparam edge={edge}
 .csparam fine_start={fine_start}

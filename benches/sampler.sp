@@ -4,6 +4,7 @@
 
 * conversion timing, as the controller spaces it
 .param period=25n
+.param ramp_delay=5n
 .param first=250n
 .param span={96*period}
 .param tend={first + 9*span}
@@ -11,6 +12,7 @@
 .csparam span={span}
 .csparam period={period}
 .csparam tend={tend}
+.csparam ramp_delay={ramp_delay}
 
 * Held step of each conversion. Conversions 2, 5 and 8 measure the drift, the
 * others the pedestal at the fine trip, in pairs of adjacent steps.
@@ -61,7 +63,8 @@ vbt4 bt4 0 {vddl}
 
 * Ramps through their 1 kOhm source impedance, as in the column benches. The
 * staircase has a source of its own in series for the on resistance sweep.
-.func cycle(t) {t/period - 96*floor(t/span)}
+* Both ramps step ramp_delay after the rising clock edge.
+.func cycle(t) {(t - ramp_delay)/period - 96*floor((t - ramp_delay)/span)}
 .func stair(c) {c < 1 ? 31*(1 - min(1, c/0.02)) : min(31, floor(c) - 1 + min(1, (c - floor(c))/0.02))}
 .func fall(c) {c < 0.02 ? -0.05472*(1 - c/0.02) : (c < 32 ? 0 : 0.008*min(1, (c - 32)/0.02) - 0.00098*(c - 32))}
 bcoarse stair_source 0 v = 0.53 + 0.032*stair(cycle(max(time - first, 0)))
@@ -70,8 +73,9 @@ rcoarse coarse_source ramp_coarse 1k
 bfine fine_ramp 0 v = 1.0 + fall(cycle(max(time - first, 0)))
 rfine fine_source ramp_fine 1k
 
-* fine input offset of the drift conversions; inputs change 4 ns before a conversion
-.func input_change(n) {first + n*span - 4n}
+* Fine input offset of the drift conversions. Inputs change 1 ns after a
+* conversion's first edge, once its last fine sample is taken.
+.func input_change(n) {first + n*span + 1n}
 vdrift fine_source fine_ramp pwl(
 + 0 0
 + {input_change(2)} 0 {input_change(2) + 2n} {drift_offset} {input_change(3)} {drift_offset} {input_change(3) + 2n} 0
@@ -87,10 +91,11 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vddl}
 
-* Hold on the falling edge of cycle k, release on that of cycle 95. The first
-* hold and release only put a release transition ahead of conversion 0.
-.func hold_on(n, k) {first + n*span + (k + 0.5)*period}
-.func hold_off(n) {first + n*span + 95.5*period}
+* Hold on the rising edge that ends cycle k, release on the one that ends
+* cycle 95. The first hold and release only put a release transition ahead
+* of conversion 0.
+.func hold_on(n, k) {first + n*span + (k + 1)*period}
+.func hold_off(n) {first + (n + 1)*span}
 vhold hold_logic 0 pwl(
 + 0 0 100n 0 100.2n {vddl} {hold_off(-1)} {vddl} {hold_off(-1) + 200p} 0
 + {hold_on(0, step0)} 0 {hold_on(0, step0) + 200p} {vddl} {hold_off(0)} {vddl} {hold_off(0) + 200p} 0
@@ -169,8 +174,8 @@ let index = 0
 while index < 9
   let begin = first + index*span
   let fine_start = begin + 32*period
-  let first_sample = fine_start + 0.5*period
-  let last_sample = begin + 95.5*period
+  let first_sample = fine_start + period
+  let last_sample = begin + 96*period - 0.5n
   let level = levels[index]
   let held = 1e3
   if drifting[index] gt 0
@@ -244,7 +249,7 @@ let closed = (v(xsampler.track) gt 0.1*rail) + (v(xsampler.hold_up) lt 0.9*rail)
 let open_ns = -1
 let index = 0
 while index < 9
-  let start = first + index*span + (steps[index] + 0.5)*period
+  let start = first + index*span + (steps[index] + 1)*period
   let window = (time gt start)*(time lt start + 12n)
   let late = (vecmax((closed gt 0)*window*time) - start)*1e9
   if late gt open_ns
@@ -253,15 +258,15 @@ while index < 9
   let index = index + 1
 end
 
-* Settling to 1 mV of the staircase source over the first 16 ns of each
-* conversion. The comparator flips back later in that window and kicks the
-* hold by about 1 mV, which is tracked out before the hold.
+* Settling to 1 mV of the staircase source over the 20 ns from the retrace
+* to the first sample. The comparator flips back later in that window and
+* kicks the hold by about 1 mV, which is tracked out before the hold.
 let unsettled = abs(v(hold) - v(coarse_source)) gt 1m
 let settle_ns = -1
 let index = 0
 while index < 9
-  let start = first + index*span
-  let window = (time gt start)*(time lt start + 16n)
+  let start = first + index*span + ramp_delay
+  let window = (time gt start)*(time lt start + 20n)
   let late = (vecmax(unsettled*window*time) - start)*1e9
   if late gt settle_ns
     let settle_ns = late
@@ -274,8 +279,8 @@ end
 * and with it the rail.
 let recover_ns = -1
 foreach index 2 5 8
-  let start = first + $index*span + (steps[$index] + 0.5)*period
-  let last_sample = first + $index*span + 95.5*period
+  let start = first + $index*span + (steps[$index] + 1)*period
+  let last_sample = first + ($index + 1)*span - 0.5n
   let settled = 1e3
   meas tran settled find v(xsampler.drive_rail) at=$&last_sample
   if settled gt 100

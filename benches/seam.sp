@@ -11,11 +11,12 @@ Column converter, codes across a coarse step boundary
 .param count=12
 .param tend={first + count*span + 3*period}
 
-* Pixel levels from 12.5 to 7 mV below step 14 (0.978 V), half an LSB apart.
-* The comparator needs 7.9 to 9.6 mV of overdrive beyond its offset to decide
-* within the 12.5 ns to the falling edge, so the decision between holding
-* step 14 and step 15 falls in this window rather than at step 14 itself.
-.param seam_low=0.9655
+* Pixel levels from 8.5 to 3 mV below step 14 (0.978 V), half an LSB apart.
+* The comparator needs 4 to 7 mV of overdrive beyond its offset to decide
+* within the 20 ns from the step to the sampling edge, so the decision
+* between holding step 14 and step 15 falls in this window rather than at
+* step 14 itself.
+.param seam_low=0.9695
 .param seam_step=0.5m
 .csparam seam_low={seam_low}
 .csparam seam_step={seam_step}
@@ -26,8 +27,9 @@ Column converter, codes across a coarse step boundary
 vstart start 0 pulse(0 {vddl} {first - period/2} 200p 200p {period - 0.4n} {span})
 vsample_reset sample_reset 0 0
 
-* pixel source follower, 2 kOhm output; each level is set 4 ns before its conversion starts
-bpixel pixel_source 0 v = seam_low + seam_step*min(count - 1, floor(max(time - first + 4n, 0)/span))
+* Pixel source follower, 2 kOhm output. Each level is set 1 ns after its
+* conversion's first edge, which takes the previous conversion's last sample.
+bpixel pixel_source 0 v = seam_low + seam_step*min(count - 1, floor(max(time - first - 1n, 0)/span))
 rpixel pixel_source pix 2k
 
 * column, controller, ramps and supplies

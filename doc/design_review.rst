@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who were given only th
 requirements and the plan, and again in a second reading of the plan (R and S cases). The
 first built column was then reviewed from its netlists and the waveforms of its convert
 bench (C cases), the plan for the calibrated boundary was read once more before that work
-started (N cases), and the calibration sequence as built was read by a reviewer who had no
-part in it (K cases). Each finding has a failing case worked through by hand or by
+started (N cases), the calibration sequence as built was read by a reviewer who had no
+part in it (K cases), and so was the change of the conversion timing before it was built
+(T cases). Each finding has a failing case worked through by hand or by
 simulation. The table gives the fix that the design carries and the test or run that covers
 it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
 
@@ -240,3 +241,54 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        hold it below 2.5 V. Listed with the crossed-corner drift and decision margins.
      - The crossed-corner record; the column still converts a CDS of 500 for an ideal
        500 at all eight crossed corners.
+   * - T1
+     - The proposed timing takes the last fine sample on the edge that also stores the code.
+       A last count added to the code alone leaves the pass sum and the overrun flag on the
+       stored count, 64, so a forced conversion that trips at F = 63 reads long. An Icarus
+       run of a pair with F = 14 and 63 gave a sum of 50 with an overrun instead of 49.
+     - blocking
+     - One combinational final count, taken from comp on that edge, feeds the code, the
+       pass sum, the overrun flag and the first step alike.
+     - Model test late-2.2: at a level where every hold at k + 1 trips at F = 63, the pass
+       sums 499 for 16 pairs without an overrun, and the calibration bench rebuilds each
+       decision from the codes without a failure.
+   * - T2
+     - With a 50 kOhm bridge and the sample 20 ns after the step, the comparator needs
+       12.1 mV of overdrive at fast_hot, which leaves 8.9 mV of fine range against 12 mV.
+     - blocking
+     - The bridge is 100 kOhm, not 50. With 20 ns the decision bench finds 4.3 mV (tt) and
+       6.9 mV (fast_hot) of overdrive, 16.7 and 14.1 mV of margin.
+     - Decision bench at every corner.
+   * - T3
+     - The ramp delay must reach every ramp source and hold schedule: the model's sources,
+       the boundary bench's forced holds and plan, the sampler bench, the model's boundary
+       bench and the characterisation's step time. The model with undelayed sources holds
+       one step high and the search fails from its first pass.
+     - major
+     - One ramp_delay parameter in the ramp functions and the sampler bench, 5 ns in the
+       model's sources, and every hold and plan time written from the period and that delay.
+     - ``make test-model``, the boundary bench and the sampler bench.
+   * - T4
+     - With 50 kOhm the fine delay at fast_hot was 53 ns against the 60 ns row.
+     - minor
+     - Taken with T2 (100 kOhm).
+     - Delay bench.
+   * - T5
+     - Benches changed the pixel 3 to 5 ns before a conversion's first edge, which is now
+       the previous conversion's last fine sample.
+     - minor
+     - Every bench and the model's boundary bench change the pixel 1 to 3 ns after that
+       edge, before the retrace at 5 ns.
+     - Column, convert, seam, sampler and boundary benches.
+   * - T6
+     - comp reaches the code and the pass sum through the adders within one edge, so a comp
+       edge inside the setup window could split their bits.
+     - minor
+     - Not fixed. comp already feeds hold_l and the fine count directly, and the
+       controller's flow, with comp constrained as an input, is not built yet.
+     - Pending (``flow``).
+   * - T7
+     - The code offset's comment still gave half a cycle of sampling.
+     - minor
+     - The comment gives 0.8 of a cycle.
+     - Reading the controller.

@@ -9,7 +9,7 @@ namespace eval ::measure::characterise {
     variable fine_start_mv 8.0
     variable fine_step_mv 0.98
     variable hold_capacitance 200e-15
-    variable half_cycle 12.5e-9
+    variable decision_time 12.5e-9
 
     # Largest servo error on out1 (10 uV at the input at a gain of 10) and
     # the servo's reach, 80 mV, with room for its tanh limit
@@ -194,14 +194,14 @@ proc ::measure::characterise::holds {plan times comp hold table code} {
     return $result
 }
 
-# Overdrive that a coarse decision needs to be seen at the falling edge
-# The comparator is taken to decide after half a cycle times decision over
-# overdrive. In each pair's upper conversion the staircase passes the pixel
+# Overdrive that a coarse decision needs within 12.5 ns
+# The comparator is taken to decide after 12.5 ns times decision over
+# overdrive, the law that the model uses. In each pair's upper conversion the staircase passes the pixel
 # at step k, or at k + 1 when comp has not risen within step k; the mean of
 # those estimates is returned. It is rough, because at k + 1 the comparator
 # has already moved during step k, and it serves only normal conversions.
 proc ::measure::characterise::decision_mv {plan times comp rise_offset_mv} {
-    variable half_cycle
+    variable decision_time
     set threshold [expr {[tcl::mathfunc::max {*}$comp] / 2.0}]
     set period [dict get $plan period]
     set estimates {}
@@ -220,7 +220,7 @@ proc ::measure::characterise::decision_mv {plan times comp rise_offset_mv} {
         }
         set overdrive [expr {([staircase_v $crossing_step] - $level) * 1000.0 - $rise_offset_mv}]
         if {$overdrive < 0.5} continue
-        lappend estimates [expr {$overdrive * ($rise - $step_time) / $half_cycle}]
+        lappend estimates [expr {$overdrive * ($rise - $step_time) / $decision_time}]
     }
     if {[llength $estimates] == 0} {
         error "no coarse decision in the forced conversions to estimate its overdrive"

@@ -6,6 +6,7 @@ module boundary_bench;
   localparam real PERIOD_NS = 25.0;
   localparam real FIRST_NS = 200.0;
   localparam real SPAN_NS = 96 * PERIOD_NS;
+  localparam real RAMP_DELAY_NS = 5.0;
   localparam int PAIRS = 3;
 
   logic       clk;
@@ -67,14 +68,15 @@ module boundary_bench;
     for (int conversion = 0; conversion < 2 * PAIRS; conversion++) begin
       step = steps[conversion / 2] + conversion % 2;
       start_ns = FIRST_NS + conversion * SPAN_NS;
-      #(start_ns - 4.0 - $realtime);
+      #(start_ns + 1.0 - $realtime);
       level_mv = 530.0 + 32.0 * steps[conversion / 2] - below_mv;
-      #(start_ns + (step + 0.5) * PERIOD_NS - $realtime);
+      #(start_ns + (step + 1) * PERIOD_NS - $realtime);
       hold_l = 1'b1;
-      #(start_ns + 95.5 * PERIOD_NS - $realtime);
+      #(start_ns + SPAN_NS - $realtime);
       hold_l = 1'b0;
       $fdisplay(plan_file, "hold %0d %.6f %.9e %.9e", step, level_mv / 1000.0,
-                (start_ns + 32 * PERIOD_NS) * 1.0e-9, (start_ns + SPAN_NS) * 1.0e-9);
+                (start_ns + 32 * PERIOD_NS + RAMP_DELAY_NS) * 1.0e-9,
+                (start_ns + SPAN_NS) * 1.0e-9);
     end
 
     #(PERIOD_NS);

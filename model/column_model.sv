@@ -16,7 +16,7 @@ module column_model (
   localparam int TRIM_CODES = 64;
   localparam real STAIR_BASE_MV = 530.0;
   localparam real STAIR_STEP_MV = 32.0;
-  localparam real DECISION_NS = 12.5;
+  localparam real DECISION_NS = 12.5;  // reference time of the decision law, as characterised
 
   // Parameters from the characterisation
   string corner;

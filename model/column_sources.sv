@@ -23,12 +23,13 @@ module column_sources #(
   localparam real FINE_START_MV = 8.0;
   localparam real FINE_STEP_MV = 0.98;
   localparam real DITHER_MV = 0.0625;
+  localparam real RAMP_DELAY_NS = 5.0;
 
   int cycle;
 
   // Clock, rising at every multiple of the period
   // The edges are nonblocking so that a comp change at the same instant is
-  // seen by the falling-edge sample.
+  // seen by the rising-edge sample.
   initial begin
     clk = 1'b0;
     forever begin
@@ -39,7 +40,7 @@ module column_sources #(
     end
   end
 
-  // Staircase and fine ramp, stepped on the rising edge
+  // Staircase and fine ramp, stepped 5 ns after the rising edge
   initial begin
     vref_mv = VREF_MV;
     coarse_mv = STAIR_BASE_MV;
@@ -48,8 +49,9 @@ module column_sources #(
   end
 
   always @(posedge clk) begin
-    if ($realtime >= FIRST_NS - 1.0e-3) begin
-      cycle = $rtoi(($realtime - FIRST_NS) / PERIOD_NS + 0.5) % CYCLES;
+    #(RAMP_DELAY_NS);
+    if ($realtime >= FIRST_NS + RAMP_DELAY_NS - 1.0e-3) begin
+      cycle = $rtoi(($realtime - FIRST_NS - RAMP_DELAY_NS) / PERIOD_NS + 0.5) % CYCLES;
       coarse_mv = STAIR_BASE_MV + STAIR_STEP_MV * (cycle < FIRST_FINE_CYCLE ? cycle : 31);
       if (cycle == 0) begin
         fine_slope = 0.0;

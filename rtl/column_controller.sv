@@ -27,7 +27,7 @@ module column_controller #(
   localparam logic [6:0] LAST_CYCLE = 7'd95;
   localparam logic [6:0] NO_FINE_TRIP = 7'd64;
 
-  // Code offset: 8 codes of fine start, half a cycle of sampling and about
+  // Code offset: 8 codes of fine start, 0.8 of a cycle of sampling and about
   // 1.5 cycles of comparator delay put 0.50 V near code 0.
   localparam logic signed [11:0] CODE_OFFSET = 12'sd40;
 
@@ -56,6 +56,7 @@ module column_controller #(
   logic       reset_pass;
   logic [4:0] coarse_step;
   logic [6:0] fine_count;
+  logic [6:0] final_count;
   logic [9:0] reset_code;
 
   logic       last_cycle;
@@ -105,9 +106,15 @@ module column_controller #(
   assign last_cycle = busy && (cycle == LAST_CYCLE);
   assign coarse_phase = cycle <= LAST_COARSE_CYCLE;
 
+  // Take the last fine sample from comp itself
+  // The edge that ends cycle 95 also stores the code, so its count cannot
+  // wait for the fine_count register.
+  assign final_count = (last_cycle && fine_count == NO_FINE_TRIP && !comp && armed)
+                       ? LAST_CYCLE - FIRST_FINE_CYCLE : fine_count;
+
   // Combine coarse step and fine count
   assign next_code = clip_code($signed({2'b00, coarse_step, 5'b00000}) + CODE_OFFSET
-                               - $signed({5'b00000, fine_count}));
+                               - $signed({5'b00000, final_count}));
   assign next_cds = clip_code($signed({2'b00, reset_code}) - $signed({2'b00, next_code}));
 
   // Drive the trim DAC and the bench dither
@@ -122,9 +129,9 @@ module column_controller #(
   // Judge the finished pass
   // The sum adds F(k + 1) and subtracts F(k), so it exceeds 32 PAIRS when the
   // fine span is long, which means the fine pair's gm is too low.
-  assign pass_sum = upper ? span_sum + $signed({{(SUM_BITS - 7){1'b0}}, fine_count})
-                          : span_sum - $signed({{(SUM_BITS - 7){1'b0}}, fine_count});
-  assign pass_overrun = overrun || (fine_count == NO_FINE_TRIP);
+  assign pass_sum = upper ? span_sum + $signed({{(SUM_BITS - 7){1'b0}}, final_count})
+                          : span_sum - $signed({{(SUM_BITS - 7){1'b0}}, final_count});
+  assign pass_overrun = overrun || (final_count == NO_FINE_TRIP);
   assign span_long = pass_overrun || (pass_sum > SPAN_TARGET);
   assign pass_distance = (pass_sum > SPAN_TARGET) ? SUM_BITS'(pass_sum - SPAN_TARGET)
                                                   : SUM_BITS'(SPAN_TARGET - pass_sum);
@@ -271,13 +278,15 @@ module column_controller #(
     end
   end
 
-  // Sample the comparator on the falling edge
+  // Sample the comparator on the rising edge
+  // The ramps step 5 ns after the edge, so the comparator has 20 ns for each
+  // decision and the sampler opens before the staircase moves on.
   // hold_l doubles as the coarse decision flag, because it rises only with the
   // first trip and falls only after the last fine sample. A forced hold rises
   // on its step whatever comp shows, and can leave comp low when the fine
   // ramp starts, so a forced conversion counts only once comp has been seen
   // high in the fine phase.
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold_l <= 1'b0;
       coarse_step <= 5'd0;

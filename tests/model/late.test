@@ -27,4 +27,13 @@ test late-2.1 {a forced conversion that does not trip counts as a span too long}
     list $trim [expr {$sum < 512}] $overrun $verdict $next_trim
 } -result {32 1 1 long 48}
 
+# Half a millivolt higher every hold at k + 1 trips at the last fine sample,
+# F = 63, on the edge that also stores the code. The controller must count
+# it, as the code does, and not flag an overrun.
+test late-2.2 {a forced conversion that trips at the last fine sample counts as F = 63} -body {
+    set result [search_synthetic $folder last_sample 952.5 {span_law linear span_step 0.0 span_mid 31.2 pedestal_mv -2.0} {--pairs 16}]
+    lassign [lindex [dict get $result passes] 0] index trim sum overrun verdict
+    list $trim [expr {abs($sum - 499) <= 1}] $overrun $verdict
+} -result {32 1 0 short}
+
 cleanupTests
