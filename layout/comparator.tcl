@@ -1,0 +1,312 @@
+# Comparator layout
+
+drc off
+snap internal
+cellname rename (UNNAMED) comparator
+load comparator
+units microns
+
+# The generators push the box, so one must exist before the first device
+box values 0 0 0 0
+
+# Paint one rectangle, in microns
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Place a device from the kit's generator with its origin at x, y
+proc place {device x y parameters {orientation 0}} {
+    set cell [magic::gencell_makecell sg13g2::$device {*}$parameters]
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+}
+
+# Label a port on metal
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name center $layer
+    port make $index
+}
+
+# Draw a tap strip of the given contact and diffusion, metal1 over it
+proc tap {contact diffusion x1 y1 x2 y2} {
+    rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect $contact $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+# Device parameters, fingers of the schematic's width
+set pair_unit {w 5 l 0.5 nf 2 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+set pair_dummy {w 5 l 0.5 nf 1 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+set mirror_unit {w 4 l 1 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+set bridge {w 0.5 l 62 bar 0 guard 0 doports 0}
+
+# Rows and buses
+set row 10.0
+set pitch 2.8
+set out1_bus {13.5 13.9}
+set mirror_bus {5.6 6.0}
+set vss_bus {12.6 12.9}
+set vdda_rail {14.3 14.8}
+set bridge_y 2.5
+set bridge_x 25.76
+
+# Draw one PMOS pair in its own well as dummy, A, B, B, A, dummy. The A
+# devices drain up into out1, the B devices down into the mirror bus, and
+# the outer diffusions of every unit are the common source.
+proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
+    global row pitch out1_bus mirror_bus pair_unit pair_dummy
+    set centres {}
+    for {set unit 0} {$unit < 4} {incr unit} {
+        lappend centres [expr {$origin + 6.0 + $unit*$pitch}]
+    }
+    set dummy_left [expr {$origin + 3.64}]
+    set dummy_right [expr {$origin + 6.0 + 3*$pitch + 2.36}]
+
+    # place units and dummies
+    foreach x $centres {
+        place sg13_hv_pmos $x $row $pair_unit
+    }
+    place sg13_hv_pmos $dummy_left $row $pair_dummy
+    place sg13_hv_pmos $dummy_right $row $pair_dummy
+
+    # well taps on tail
+    set tap_left [expr {$origin + 2.22}]
+    set tap_right [expr {$dummy_right + 1.26}]
+    tap hvnsc hvnsd $tap_left [expr {$row - 2.43}] [expr {$tap_left + 0.16}] [expr {$row + 2.43}]
+    tap hvnsc hvnsd $tap_right [expr {$row - 2.43}] [expr {$tap_right + 0.16}] [expr {$row + 2.43}]
+    rect nwell [expr {$tap_left - 0.69}] [expr {$row - 3.12}] [expr {$tap_right + 0.85}] [expr {$row + 3.12}]
+
+    # short the dummies to the tail
+    foreach x [list $dummy_left $dummy_right] {
+        rect metal1 [expr {$x - 0.57}] [expr {$row - 2.80}] [expr {$x + 0.57}] [expr {$row + 2.80}]
+    }
+
+    # join the sources, dummies and taps on metal1 plates
+    set first [lindex $centres 0]
+    set last [lindex $centres end]
+    rect metal1 [expr {$tap_left - 0.05}] [expr {$row - 2.43}] [expr {$first - 0.75}] [expr {$row + 2.43}]
+    rect metal1 [expr {$last + 0.75}] [expr {$row - 2.43}] [expr {$tap_right + 0.21}] [expr {$row + 2.43}]
+    set plates [list [expr {($tap_left + $first - 0.75)/2}] [expr {($last + 0.75 + $tap_right + 0.16)/2}]]
+    foreach x [lrange $centres 0 end-1] {
+        rect metal1 [expr {$x + 0.75}] [expr {$row - 2.43}] [expr {$x + $pitch - 0.75}] [expr {$row + 2.43}]
+        lappend plates [expr {$x + $pitch/2}]
+    }
+
+    # tail bus across the middle of the row
+    foreach x $plates {
+        rect via1 [expr {$x - 0.1}] [expr {$row - 0.3}] [expr {$x + 0.1}] [expr {$row + 0.3}]
+    }
+    rect metal2 [expr {$tap_left - 0.05}] [expr {$row - 0.35}] [expr {$tap_right + 0.21}] [expr {$row + 0.35}]
+    port_label $tail metal2 [expr {$tap_left}] [expr {$row - 0.35}] [expr {$tap_left + 0.16}] [expr {$row + 0.35}] $index_tail
+
+    # drains on metal2, A up to out1 and B down to the mirror bus
+    foreach x $centres role {a b b a} {
+        if {$role eq "a"} {
+            rect via1 [expr {$x - 0.1}] [expr {$row + 0.8}] [expr {$x + 0.1}] [expr {$row + 2.3}]
+            rect metal2 [expr {$x - 0.13}] [expr {$row + 0.75}] [expr {$x + 0.13}] [lindex $out1_bus 1]
+        } else {
+            rect via1 [expr {$x - 0.1}] [expr {$row - 2.3}] [expr {$x + 0.1}] [expr {$row - 0.8}]
+            rect metal2 [expr {$x - 0.13}] [lindex $mirror_bus 0] [expr {$x + 0.13}] [expr {$row - 0.75}]
+        }
+    }
+
+    # Gate A bus over the top pads, gate B bus under the bottom pads. Pads
+    # left off a bus grow by 0.04 um to the minimum metal1 area.
+    set a_left [expr {$first - 0.67}]
+    set a_right [expr {$last + 0.67}]
+    rect metal1 $a_left [expr {$row + 3.02}] $a_right [expr {$row + 3.32}]
+    set b_left [expr {[lindex $centres 1] - 0.67}]
+    set b_right [expr {[lindex $centres 2] + 0.67}]
+    rect metal1 $b_left [expr {$row - 3.32}] $b_right [expr {$row - 3.02}]
+    foreach x $centres role {a b b a} {
+        foreach side {-1 1} {
+            set pad_left [expr {$x + $side*0.44 - 0.23}]
+            set pad_right [expr {$x + $side*0.44 + 0.23}]
+            if {$role eq "a"} {
+                rect metal1 $pad_left [expr {$row + 2.64}] $pad_right [expr {$row + 3.04}]
+                rect metal1 $pad_left [expr {$row - 2.84}] $pad_right [expr {$row - 2.64}]
+            } else {
+                rect metal1 $pad_left [expr {$row - 3.04}] $pad_right [expr {$row - 2.64}]
+                rect metal1 $pad_left [expr {$row + 2.64}] $pad_right [expr {$row + 2.84}]
+            }
+        }
+    }
+    port_label $gate_a metal1 $a_left [expr {$row + 3.02}] [expr {$a_left + 0.3}] [expr {$row + 3.32}] $index_a
+    port_label $gate_b metal1 $b_left [expr {$row - 3.32}] [expr {$b_left + 0.3}] [expr {$row - 3.02}] $index_b
+    return $centres
+}
+
+# Coarse pair, xpix outside and xhold inside, so that the hold wire stays short
+set coarse [pair_row 0.0 pix hold tail_coarse 3 4 7]
+
+# Fine pair, xvref outside and xfine inside
+set fine [pair_row 19.8 vref fine tail_fine 6 5 8]
+
+# Draw the mirror load as dummy, load, diode, diode, load, dummy, each
+# device a pair of single fingers with sources turned outward from the
+# centre so that both the devices and their drain sides share a centroid.
+set mirror_x {}
+for {set unit 0} {$unit < 6} {incr unit} {
+    lappend mirror_x [expr {41.44 + $unit*2.4}]
+}
+foreach x $mirror_x {
+    place sg13_hv_nmos $x $row $mirror_unit
+}
+set load_drains [list [expr {[lindex $mirror_x 1] + 0.69}] [expr {[lindex $mirror_x 4] - 0.69}]]
+set diode_drains [list [expr {[lindex $mirror_x 2] + 0.69}] [expr {[lindex $mirror_x 3] - 0.69}]]
+set sources [list [expr {[lindex $mirror_x 1] - 0.69}] [expr {[lindex $mirror_x 2] - 0.69}] \
+    [expr {[lindex $mirror_x 3] + 0.69}] [expr {[lindex $mirror_x 4] + 0.69}]]
+
+# substrate taps at both ends of the mirror row
+set ptap_left 39.77
+set ptap_right [expr {[lindex $mirror_x end] + 1.51}]
+tap hvpsc hvpsd $ptap_left [expr {$row - 1.835}] [expr {$ptap_left + 0.16}] [expr {$row + 2.025}]
+tap hvpsc hvpsd $ptap_right [expr {$row - 1.835}] [expr {$ptap_right + 0.16}] [expr {$row + 2.025}]
+
+# vss bus over the row, fed by the sources, dummies and taps
+rect metal1 [expr {$ptap_left - 0.05}] [lindex $vss_bus 0] [expr {$ptap_right + 0.21}] [lindex $vss_bus 1]
+foreach x $sources {
+    rect metal1 [expr {$x - 0.13}] [expr {$row + 2.0}] [expr {$x + 0.13}] [lindex $vss_bus 1]
+}
+foreach x [list [lindex $mirror_x 0] [lindex $mirror_x end]] {
+    rect metal1 [expr {$x - 0.82}] [expr {$row - 2.205}] [expr {$x + 0.82}] [lindex $vss_bus 1]
+}
+foreach x [list $ptap_left $ptap_right] {
+    rect metal1 [expr {$x - 0.05}] [expr {$row + 2.0}] [expr {$x + 0.21}] [lindex $vss_bus 1]
+}
+port_label vss metal1 $ptap_left [lindex $vss_bus 0] [expr {$ptap_left + 0.16}] [lindex $vss_bus 1] 2
+
+# mirror gate bus under the pads, on the mirror bus
+set gate_left [expr {[lindex $mirror_x 1] - 0.48}]
+set gate_right [expr {[lindex $mirror_x 4] + 0.48}]
+rect metal1 $gate_left [lindex $mirror_bus 0] $gate_right [lindex $mirror_bus 1]
+foreach x [lrange $mirror_x 1 4] {
+    rect metal1 [expr {$x - 0.48}] [lindex $mirror_bus 1] [expr {$x + 0.48}] [expr {$row - 2.045}]
+}
+set centre [expr {([lindex $mirror_x 2] + [lindex $mirror_x 3])/2}]
+foreach x [list [expr {$gate_left + 0.15}] $centre] {
+    rect via1 [expr {$x - 0.1}] [expr {[lindex $mirror_bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $mirror_bus 1] - 0.1}]
+}
+
+# load drains up to out1, diode drains down to the mirror bus
+foreach x $load_drains {
+    rect via1 [expr {$x - 0.1}] [expr {$row + 0.5}] [expr {$x + 0.1}] [expr {$row + 1.9}]
+    rect metal2 [expr {$x - 0.13}] [expr {$row + 0.45}] [expr {$x + 0.13}] [lindex $out1_bus 1]
+}
+foreach x $diode_drains {
+    rect via1 [expr {$x - 0.1}] [expr {$row - 1.7}] [expr {$x + 0.1}] [expr {$row - 0.3}]
+    rect metal2 [expr {$x - 0.13}] [lindex $mirror_bus 0] [expr {$x + 0.13}] [expr {$row - 0.25}]
+}
+
+# Lay the bridge resistor on its side under the rows. Its left head
+# takes the mirror bus and its right head out1.
+place rhigh $bridge_x $bridge_y $bridge 90
+set head_left [expr {$bridge_x - 31.24}]
+set head_right [expr {$bridge_x + 31.24}]
+
+# out1 bus along the top and down to the bridge
+set out1_left [expr {[lindex $coarse 0] - 0.13}]
+rect metal2 $out1_left [lindex $out1_bus 0] [expr {$head_right + 0.18}] [lindex $out1_bus 1]
+rect metal2 [expr {$head_right - 0.18}] [expr {$bridge_y - 0.18}] [expr {$head_right + 0.18}] [lindex $out1_bus 1]
+port_label out1 metal2 [expr {$head_right - 0.18}] [lindex $out1_bus 0] [expr {$head_right + 0.18}] [lindex $out1_bus 1] 9
+
+# mirror bus along the bottom and down to the bridge
+rect metal2 [expr {$head_left - 0.18}] [lindex $mirror_bus 0] [expr {[lindex $diode_drains 1] + 0.13}] [lindex $mirror_bus 1]
+rect metal2 [expr {$head_left - 0.18}] [expr {$bridge_y - 0.18}] [expr {$head_left + 0.18}] [lindex $mirror_bus 1]
+
+# vdda passes over the block and feeds nothing in it
+rect metal1 [expr {$head_left - 0.5}] [lindex $vdda_rail 0] [expr {$head_right + 0.5}] [lindex $vdda_rail 1]
+port_label vdda metal1 [expr {$head_left - 0.5}] [lindex $vdda_rail 0] [expr {$head_left - 0.2}] [lindex $vdda_rail 1] 1
+
+# Copy each pSD shape of the rhigh cells to nSD (7/0) and EXTBlock (111/0).
+# Magic writes neither for rhigh, and the kit's rules want both identical
+# to its pSD, or the resistor is no device.
+proc record_type {record} {
+    binary scan $record @2cu type
+    return $type
+}
+
+proc record_value {record} {
+    binary scan $record @4S value
+    return $value
+}
+
+proc add_rhigh_implants {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set output ""
+    set structure ""
+    set element {}
+    set copies 0
+    set ended 0
+    set position 0
+    while {$position < [string length $data] && !$ended} {
+        if {[binary scan $data @${position}Su length] != 1 || $length < 4} {
+            error "$path: unreadable GDS record at byte $position"
+        }
+        set record [string range $data $position [expr {$position + $length - 1}]]
+        incr position $length
+        set type [record_type $record]
+        if {$type == 6} {
+            set structure [string trimright [string range $record 4 end] "\0"]
+        } elseif {$type == 4} {
+            set ended 1
+        }
+
+        # collect each element up to its ENDEL
+        if {$type in {8 9 10 11 12 21 45}} {
+            set element [list $record]
+            continue
+        }
+        if {[llength $element] == 0} {
+            append output $record
+            continue
+        }
+        lappend element $record
+        if {$type != 17} continue
+        append output [join $element ""]
+
+        # copy a pSD boundary of an rhigh cell
+        set layer ""
+        set datatype ""
+        foreach part $element {
+            switch [record_type $part] {
+                13 { set layer [record_value $part] }
+                14 { set datatype [record_value $part] }
+            }
+        }
+        if {[string match rhigh_* $structure] && [record_type [lindex $element 0]] == 8
+            && $layer == 14 && $datatype == 0} {
+            foreach implant {7 111} {
+                foreach part $element {
+                    if {[record_type $part] == 13} {
+                        set part [binary format SccS 6 13 2 $implant]
+                    }
+                    append output $part
+                }
+                incr copies
+            }
+        }
+        set element {}
+    }
+    if {!$ended} {
+        error "$path: the GDS ends without ENDLIB"
+    }
+    if {$copies == 0} {
+        error "$path: no pSD shape of an rhigh cell to copy"
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $output
+    close $channel
+    puts "rhigh implants: [expr {$copies/2}] pSD shapes copied to nSD and EXTBlock"
+}
+
+# write the GDS
+select top cell
+file mkdir build/layout
+gds write build/layout/comparator.gds
+add_rhigh_implants build/layout/comparator.gds
+quit -noprompt
