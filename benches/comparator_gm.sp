@@ -61,7 +61,7 @@ while index < 5
   let out1_trip = -1
   meas dc trip when v(out2)=$threshold rise=1
   meas dc out1_trip find v(out1) when v(out2)=$threshold rise=1
-  if trip < 0
+  if trip < 0 | out1_trip < 0
     echo "error: no trip within 20 mV of the held level $level V"
     quit 1
   end

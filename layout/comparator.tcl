@@ -1,7 +1,11 @@
 # Comparator layout
 
+# Snap to the 5 nm grid, because several generator offsets are off the
+# lambda grid
 drc off
 snap internal
+file mkdir build/layout
+file delete -force build/layout/comparator.gds build/layout/comparator.partial.gds
 cellname rename (UNNAMED) comparator
 load comparator
 units microns
@@ -36,7 +40,10 @@ proc tap {contact diffusion x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
-# Device parameters, fingers of the schematic's width
+# Each pair device is two units of two 5 um fingers, and each mirror device
+# two single 4 um fingers. The offsets below are the generators' own: a pair
+# unit has diffusion columns at 0 and 0.88 um either side and gate pads at
+# 0.44 um, a mirror unit its columns at 0.69 um.
 set pair_unit {w 5 l 0.5 nf 2 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
 set pair_dummy {w 5 l 0.5 nf 1 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
 set mirror_unit {w 4 l 1 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
@@ -135,6 +142,7 @@ proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
     }
     port_label $gate_a metal1 $a_left [expr {$row + 3.02}] [expr {$a_left + 0.3}] [expr {$row + 3.32}] $index_a
     port_label $gate_b metal1 $b_left [expr {$row - 3.32}] [expr {$b_left + 0.3}] [expr {$row - 3.02}] $index_b
+    puts "pair on $tail drawn: $gate_a outside, $gate_b inside"
     return $centres
 }
 
@@ -142,7 +150,7 @@ proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
 set coarse [pair_row 0.0 pix hold tail_coarse 3 4 7]
 
 # Fine pair, xvref outside and xfine inside
-set fine [pair_row 19.8 vref fine tail_fine 6 5 8]
+pair_row 19.8 vref fine tail_fine 6 5 8
 
 # Draw the mirror load as dummy, load, diode, diode, load, dummy, each
 # device a pair of single fingers with sources turned outward from the
@@ -176,6 +184,7 @@ foreach x [list [lindex $mirror_x 0] [lindex $mirror_x end]] {
 foreach x [list $ptap_left $ptap_right] {
     rect metal1 [expr {$x - 0.05}] [expr {$row + 2.0}] [expr {$x + 0.21}] [lindex $vss_bus 1]
 }
+puts "mirror load drawn"
 port_label vss metal1 $ptap_left [lindex $vss_bus 0] [expr {$ptap_left + 0.16}] [lindex $vss_bus 1] 2
 
 # mirror gate bus under the pads, on the mirror bus
@@ -205,6 +214,14 @@ foreach x $diode_drains {
 place rhigh $bridge_x $bridge_y $bridge 90
 set head_left [expr {$bridge_x - 31.24}]
 set head_right [expr {$bridge_x + 31.24}]
+
+# substrate tap along the bridge, clear of its implants, fed from the
+# mirror row's right-hand tap
+set bridge_tap [expr {$bridge_y + 1.2}]
+tap hvpsc hvpsd [expr {$head_left + 0.5}] $bridge_tap [expr {$head_right - 0.5}] [expr {$bridge_tap + 0.16}]
+rect metal1 [expr {$ptap_right - 0.05}] $bridge_tap [expr {$ptap_right + 0.21}] [expr {$row - 1.835}]
+
+puts "bridge drawn"
 
 # out1 bus along the top and down to the bridge
 set out1_left [expr {[lindex $coarse 0] - 0.13}]
@@ -304,9 +321,11 @@ proc add_rhigh_implants {path} {
     puts "rhigh implants: [expr {$copies/2}] pSD shapes copied to nSD and EXTBlock"
 }
 
-# write the GDS
+# Write the GDS under a working name and move it into place only once the
+# implants are in, so that a failed run leaves no GDS for make to accept.
 select top cell
-file mkdir build/layout
-gds write build/layout/comparator.gds
-add_rhigh_implants build/layout/comparator.gds
+gds write build/layout/comparator.partial.gds
+add_rhigh_implants build/layout/comparator.partial.gds
+file rename -force build/layout/comparator.partial.gds build/layout/comparator.gds
+puts "written build/layout/comparator.gds"
 quit -noprompt
