@@ -73,7 +73,13 @@ while index < 5
   alter vclamp dc = $out1_trip
   alter vpixel dc = $trip
   tf i(vclamp) vpixel
-  let now_gm = abs(transfer_function)*1e6
+  let now_gm = -transfer_function*1e6
+
+  * check that a rise of pix takes current away from out1
+  if now_gm <= 0
+    echo "error: out1 current rises with pix at the held level $level V"
+    quit 1
+  end
   let offset_mv = ($trip - $level)*1e3
   echo "held level $level V: trip at pix $trip V ($&offset_mv mV), out1 $out1_trip V, gm $&now_gm uS"
   let const.gm[const.index] = now_gm
