@@ -43,23 +43,33 @@ proc tap {contact diffusion x1 y1 x2 y2} {
 # Each pair device is two units of two 5 um fingers, and each mirror device
 # two single 4 um fingers. The offsets below are the generators' own: a pair
 # unit has diffusion columns at 0 and 0.88 um either side and gate pads at
-# 0.44 um, a mirror unit its columns at 0.69 um.
+# 0.44 um, a mirror unit its columns at 0.69 um, and a 20.6 um bridge piece
+# its heads at 10.54 um.
 set pair_unit {w 5 l 0.5 nf 2 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
 set pair_dummy {w 5 l 0.5 nf 1 guard 0 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
-set mirror_unit {w 4 l 1 nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0}
-set bridge {w 0.5 l 62 bar 0 guard 0 doports 0}
+set mirror_unit {w 4 l 1 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0}
 
-# Rows and buses
+# Fold the 62 um bridge into three series pieces of 20.6 um. The two extra
+# pairs of heads add what the 0.2 um left off the bodies takes away, so the
+# three pieces simulate within 0.1% of one 62 um resistor at every corner.
+set bridge_piece {w 0.5 l 20.6 bar 0 guard 0 doports 0}
+set bridge_head 10.54
+
+# Rows and buses. out1 carries the decision, so its wiring is kept shortest:
+# the out1 devices sit inside each pair and out1 drops between the wells.
 set row 10.0
 set pitch 2.8
-set out1_bus {13.5 13.9}
+set out1_bus {13.6 13.9}
 set mirror_bus {5.6 6.0}
-set vss_bus {12.6 12.9}
-set vdda_rail {14.3 14.8}
-set bridge_y 2.5
-set bridge_x 25.76
+set mirror_row 3.1
+set mirror_centre 20.1
+set vss_bus {0.2 0.5}
+set out1_jumper {6.2 6.5}
+set bridge_rows {14.8 16.3 17.8}
+set bridge_left 1.2
+set mirror_riser {0.25 0.55}
 
-# Draw one PMOS pair in its own well as dummy, A, B, B, A, dummy. The A
+# Draw one PMOS pair in its own well as dummy, B, A, A, B, dummy. The A
 # devices drain up into out1, the B devices down into the mirror bus, and
 # the outer diffusions of every unit are the common source.
 proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
@@ -68,6 +78,7 @@ proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
     for {set unit 0} {$unit < 4} {incr unit} {
         lappend centres [expr {$origin + 6.0 + $unit*$pitch}]
     }
+    set roles {b a a b}
     set dummy_left [expr {$origin + 3.64}]
     set dummy_right [expr {$origin + 6.0 + 3*$pitch + 2.36}]
 
@@ -109,7 +120,7 @@ proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
     port_label $tail metal2 [expr {$tap_left}] [expr {$row - 0.35}] [expr {$tap_left + 0.16}] [expr {$row + 0.35}] $index_tail
 
     # drains on metal2, A up to out1 and B down to the mirror bus
-    foreach x $centres role {a b b a} {
+    foreach x $centres role $roles {
         if {$role eq "a"} {
             rect via1 [expr {$x - 0.1}] [expr {$row + 0.8}] [expr {$x + 0.1}] [expr {$row + 2.3}]
             rect metal2 [expr {$x - 0.13}] [expr {$row + 0.75}] [expr {$x + 0.13}] [lindex $out1_bus 1]
@@ -121,13 +132,13 @@ proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
 
     # Gate A bus over the top pads, gate B bus under the bottom pads. Pads
     # left off a bus grow by 0.04 um to the minimum metal1 area.
-    set a_left [expr {$first - 0.67}]
-    set a_right [expr {$last + 0.67}]
+    set a_left [expr {[lindex $centres 1] - 0.67}]
+    set a_right [expr {[lindex $centres 2] + 0.67}]
     rect metal1 $a_left [expr {$row + 3.02}] $a_right [expr {$row + 3.32}]
-    set b_left [expr {[lindex $centres 1] - 0.67}]
-    set b_right [expr {[lindex $centres 2] + 0.67}]
+    set b_left [expr {$first - 0.67}]
+    set b_right [expr {$last + 0.67}]
     rect metal1 $b_left [expr {$row - 3.32}] $b_right [expr {$row - 3.02}]
-    foreach x $centres role {a b b a} {
+    foreach x $centres role $roles {
         foreach side {-1 1} {
             set pad_left [expr {$x + $side*0.44 - 0.23}]
             set pad_right [expr {$x + $side*0.44 + 0.23}]
@@ -142,100 +153,109 @@ proc pair_row {origin gate_a gate_b tail index_a index_b index_tail} {
     }
     port_label $gate_a metal1 $a_left [expr {$row + 3.02}] [expr {$a_left + 0.3}] [expr {$row + 3.32}] $index_a
     port_label $gate_b metal1 $b_left [expr {$row - 3.32}] [expr {$b_left + 0.3}] [expr {$row - 3.02}] $index_b
-    puts "pair on $tail drawn: $gate_a outside, $gate_b inside"
+    puts "pair on $tail drawn: $gate_a inside, $gate_b outside"
     return $centres
 }
 
-# Coarse pair, xpix outside and xhold inside, so that the hold wire stays short
+# coarse pair, xpix inside and xhold outside
 set coarse [pair_row 0.0 pix hold tail_coarse 3 4 7]
 
-# Fine pair, xvref outside and xfine inside
-pair_row 19.8 vref fine tail_fine 6 5 8
+# fine pair, xvref inside and xfine outside
+set fine [pair_row 19.8 vref fine tail_fine 6 5 8]
 
-# Draw the mirror load as dummy, load, diode, diode, load, dummy, each
-# device a pair of single fingers with sources turned outward from the
-# centre so that both the devices and their drain sides share a centroid.
+# out1 bus over both pairs
+rect metal2 [expr {[lindex $coarse 1] - 0.13}] [lindex $out1_bus 0] [expr {[lindex $fine 2] + 0.13}] [lindex $out1_bus 1]
+port_label out1 metal2 [expr {$mirror_centre - 0.15}] [lindex $out1_bus 0] [expr {$mirror_centre + 0.15}] [lindex $out1_bus 1] 9
+
+# mirror bus under each pair, the coarse one out to the riser
+rect metal2 [lindex $mirror_riser 0] [lindex $mirror_bus 0] [expr {[lindex $coarse 3] + 0.13}] [lindex $mirror_bus 1]
+rect metal2 [expr {[lindex $fine 0] - 0.13}] [lindex $mirror_bus 0] [expr {[lindex $fine 3] + 0.13}] [lindex $mirror_bus 1]
+
+# Draw the mirror load under the gap between the wells as dummy, diode,
+# load, load, diode, dummy, each device a pair of single fingers whose
+# drains face the centre, so that the devices and their drain sides share
+# a centroid and the load drains sit under the out1 drop.
 set mirror_x {}
 for {set unit 0} {$unit < 6} {incr unit} {
-    lappend mirror_x [expr {41.44 + $unit*2.4}]
+    lappend mirror_x [expr {$mirror_centre + ($unit - 2.5)*2.4}]
 }
 foreach x $mirror_x {
-    place sg13_hv_nmos $x $row $mirror_unit
+    place sg13_hv_nmos $x $mirror_row $mirror_unit
 }
-set load_drains [list [expr {[lindex $mirror_x 1] + 0.69}] [expr {[lindex $mirror_x 4] - 0.69}]]
-set diode_drains [list [expr {[lindex $mirror_x 2] + 0.69}] [expr {[lindex $mirror_x 3] - 0.69}]]
+set diode_drains [list [expr {[lindex $mirror_x 1] + 0.69}] [expr {[lindex $mirror_x 4] - 0.69}]]
+set load_drains [list [expr {[lindex $mirror_x 2] + 0.69}] [expr {[lindex $mirror_x 3] - 0.69}]]
 set sources [list [expr {[lindex $mirror_x 1] - 0.69}] [expr {[lindex $mirror_x 2] - 0.69}] \
     [expr {[lindex $mirror_x 3] + 0.69}] [expr {[lindex $mirror_x 4] + 0.69}]]
+set column_bottom [expr {$mirror_row - 2.025}]
+set column_top [expr {$mirror_row + 1.835}]
+set pad_top [expr {$mirror_row + 2.205}]
 
 # substrate taps at both ends of the mirror row
-set ptap_left 39.77
+set ptap_left [expr {[lindex $mirror_x 0] - 1.67}]
 set ptap_right [expr {[lindex $mirror_x end] + 1.51}]
-tap hvpsc hvpsd $ptap_left [expr {$row - 1.835}] [expr {$ptap_left + 0.16}] [expr {$row + 2.025}]
-tap hvpsc hvpsd $ptap_right [expr {$row - 1.835}] [expr {$ptap_right + 0.16}] [expr {$row + 2.025}]
+tap hvpsc hvpsd $ptap_left $column_bottom [expr {$ptap_left + 0.16}] $column_top
+tap hvpsc hvpsd $ptap_right $column_bottom [expr {$ptap_right + 0.16}] $column_top
 
-# vss bus over the row, fed by the sources, dummies and taps
+# vss bus under the row, fed by the sources, dummies and taps
 rect metal1 [expr {$ptap_left - 0.05}] [lindex $vss_bus 0] [expr {$ptap_right + 0.21}] [lindex $vss_bus 1]
 foreach x $sources {
-    rect metal1 [expr {$x - 0.13}] [expr {$row + 2.0}] [expr {$x + 0.13}] [lindex $vss_bus 1]
+    rect metal1 [expr {$x - 0.13}] [lindex $vss_bus 0] [expr {$x + 0.13}] [expr {$column_bottom + 0.1}]
 }
 foreach x [list [lindex $mirror_x 0] [lindex $mirror_x end]] {
-    rect metal1 [expr {$x - 0.82}] [expr {$row - 2.205}] [expr {$x + 0.82}] [lindex $vss_bus 1]
+    rect metal1 [expr {$x - 0.82}] [lindex $vss_bus 0] [expr {$x + 0.82}] $pad_top
 }
 foreach x [list $ptap_left $ptap_right] {
-    rect metal1 [expr {$x - 0.05}] [expr {$row + 2.0}] [expr {$x + 0.21}] [lindex $vss_bus 1]
+    rect metal1 [expr {$x - 0.05}] [lindex $vss_bus 0] [expr {$x + 0.21}] [expr {$column_bottom + 0.1}]
 }
-puts "mirror load drawn"
 port_label vss metal1 $ptap_left [lindex $vss_bus 0] [expr {$ptap_left + 0.16}] [lindex $vss_bus 1] 2
+puts "mirror load drawn"
 
-# mirror gate bus under the pads, on the mirror bus
-set gate_left [expr {[lindex $mirror_x 1] - 0.48}]
-set gate_right [expr {[lindex $mirror_x 4] + 0.48}]
+# mirror gate bus over the pads, joined to both mirror buses
+set gate_left [expr {[lindex $coarse 3] - 0.2}]
+set gate_right [expr {[lindex $fine 0] + 0.2}]
 rect metal1 $gate_left [lindex $mirror_bus 0] $gate_right [lindex $mirror_bus 1]
 foreach x [lrange $mirror_x 1 4] {
-    rect metal1 [expr {$x - 0.48}] [lindex $mirror_bus 1] [expr {$x + 0.48}] [expr {$row - 2.045}]
+    rect metal1 [expr {$x - 0.48}] [expr {$pad_top - 0.16}] [expr {$x + 0.48}] [lindex $mirror_bus 1]
 }
-set centre [expr {([lindex $mirror_x 2] + [lindex $mirror_x 3])/2}]
-foreach x [list [expr {$gate_left + 0.15}] $centre] {
+foreach x [list [expr {$gate_left + 0.15}] [expr {$gate_right - 0.15}]] {
     rect via1 [expr {$x - 0.1}] [expr {[lindex $mirror_bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $mirror_bus 1] - 0.1}]
 }
 
-# load drains up to out1, diode drains down to the mirror bus
-foreach x $load_drains {
-    rect via1 [expr {$x - 0.1}] [expr {$row + 0.5}] [expr {$x + 0.1}] [expr {$row + 1.9}]
-    rect metal2 [expr {$x - 0.13}] [expr {$row + 0.45}] [expr {$x + 0.13}] [lindex $out1_bus 1]
-}
+# diode drains up into the gate bus
 foreach x $diode_drains {
-    rect via1 [expr {$x - 0.1}] [expr {$row - 1.7}] [expr {$x + 0.1}] [expr {$row - 0.3}]
-    rect metal2 [expr {$x - 0.13}] [lindex $mirror_bus 0] [expr {$x + 0.13}] [expr {$row - 0.25}]
+    rect via1 [expr {$x - 0.1}] [expr {$mirror_row + 0.3}] [expr {$x + 0.1}] [expr {$mirror_row + 1.7}]
+    rect metal2 [expr {$x - 0.13}] [expr {$mirror_row + 0.25}] [expr {$x + 0.13}] [lindex $mirror_bus 1]
+    rect via1 [expr {$x - 0.1}] [expr {[lindex $mirror_bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $mirror_bus 1] - 0.1}]
 }
 
-# Lay the bridge resistor on its side under the rows. Its left head
-# takes the mirror bus and its right head out1.
-place rhigh $bridge_x $bridge_y $bridge 90
-set head_left [expr {$bridge_x - 31.24}]
-set head_right [expr {$bridge_x + 31.24}]
+# load drains up to a jumper and out1 down between the wells to meet it
+foreach x $load_drains {
+    rect via1 [expr {$x - 0.1}] [expr {$mirror_row + 0.3}] [expr {$x + 0.1}] [expr {$mirror_row + 1.7}]
+    rect metal2 [expr {$x - 0.13}] [expr {$mirror_row + 0.25}] [expr {$x + 0.13}] [lindex $out1_jumper 1]
+}
+rect metal2 [expr {[lindex $load_drains 0] - 0.13}] [lindex $out1_jumper 0] [expr {[lindex $load_drains 1] + 0.13}] [lindex $out1_jumper 1]
+rect metal2 [expr {$mirror_centre - 0.15}] [lindex $out1_jumper 0] [expr {$mirror_centre + 0.15}] [lindex $out1_bus 1]
 
-# substrate tap along the bridge, clear of its implants, fed from the
-# mirror row's right-hand tap
-set bridge_tap [expr {$bridge_y + 1.2}]
-tap hvpsc hvpsd [expr {$head_left + 0.5}] $bridge_tap [expr {$head_right - 0.5}] [expr {$bridge_tap + 0.16}]
-rect metal1 [expr {$ptap_right - 0.05}] $bridge_tap [expr {$ptap_right + 0.21}] [expr {$row - 1.835}]
-
+# Stack the bridge pieces over the out1 bus. The lowest piece's right head
+# drops onto out1, the top piece's left head rises from the mirror bus,
+# and metal2 straps join the other heads in series. A head alone is under
+# the minimum metal2 area.
+set head_left $bridge_left
+set head_right [expr {$bridge_left + 2*$bridge_head}]
+foreach y $bridge_rows {
+    place rhigh [expr {$bridge_left + $bridge_head}] $y $bridge_piece 90
+}
+lassign $bridge_rows first_piece middle_piece top_piece
+rect metal2 [expr {$head_left - 0.185}] $first_piece [expr {$head_left + 0.185}] $middle_piece
+rect metal2 [expr {$head_right - 0.185}] $middle_piece [expr {$head_right + 0.185}] $top_piece
+rect metal2 [expr {$head_right - 0.185}] [lindex $out1_bus 0] [expr {$head_right + 0.185}] [expr {$first_piece + 0.18}]
+rect metal2 [lindex $mirror_riser 0] [expr {$top_piece - 0.18}] $head_left [expr {$top_piece + 0.18}]
+rect metal2 [lindex $mirror_riser 0] [lindex $mirror_bus 0] [lindex $mirror_riser 1] [expr {$top_piece + 0.18}]
 puts "bridge drawn"
 
-# out1 bus along the top and down to the bridge
-set out1_left [expr {[lindex $coarse 0] - 0.13}]
-rect metal2 $out1_left [lindex $out1_bus 0] [expr {$head_right + 0.18}] [lindex $out1_bus 1]
-rect metal2 [expr {$head_right - 0.18}] [expr {$bridge_y - 0.18}] [expr {$head_right + 0.18}] [lindex $out1_bus 1]
-port_label out1 metal2 [expr {$head_right - 0.18}] [lindex $out1_bus 0] [expr {$head_right + 0.18}] [lindex $out1_bus 1] 9
-
-# mirror bus along the bottom and down to the bridge
-rect metal2 [expr {$head_left - 0.18}] [lindex $mirror_bus 0] [expr {[lindex $diode_drains 1] + 0.13}] [lindex $mirror_bus 1]
-rect metal2 [expr {$head_left - 0.18}] [expr {$bridge_y - 0.18}] [expr {$head_left + 0.18}] [lindex $mirror_bus 1]
-
-# vdda passes over the block and feeds nothing in it
-rect metal1 [expr {$head_left - 0.5}] [lindex $vdda_rail 0] [expr {$head_right + 0.5}] [lindex $vdda_rail 1]
-port_label vdda metal1 [expr {$head_left - 0.5}] [lindex $vdda_rail 0] [expr {$head_left - 0.2}] [lindex $vdda_rail 1] 1
+# vdda feeds nothing in the block, so its port is a pad in the corner
+rect metal1 [lindex $mirror_riser 0] [lindex $vss_bus 0] [expr {[lindex $mirror_riser 0] + 1.0}] [lindex $vss_bus 1]
+port_label vdda metal1 [lindex $mirror_riser 0] [lindex $vss_bus 0] [expr {[lindex $mirror_riser 0] + 1.0}] [lindex $vss_bus 1] 1
 
 # Copy each pSD shape of the rhigh cells to nSD (7/0) and EXTBlock (111/0).
 # Magic writes neither for rhigh, and the kit's rules want both identical
