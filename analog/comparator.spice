@@ -18,5 +18,5 @@ xload out1 mirror vss vss sg13_hv_nmos w=8u l=1u ng=2     ; matches xdiode
 * Bridge out1 to the diode node, so that the first stage has a gain of 6 to 16.
 * Without it out1 swings about 0.8 V past its trip level, and a fine decision
 * took over 100 ns in simulation.
-xbridge out1 mirror vss rhigh w=0.5u l=62u  ; 200 kOhm, sets the gain against speed, CS offset and noise
+xbridge out1 mirror vss rhigh w=0.5u l=62u  ; 200 kOhm, sets the gain against speed, CS offset and noise; drawn as three 20.6u pieces in series
 .ends comparator
