@@ -251,6 +251,14 @@ rect metal2 [expr {$head_right - 0.185}] $middle_piece [expr {$head_right + 0.18
 rect metal2 [expr {$head_right - 0.185}] [lindex $out1_bus 0] [expr {$head_right + 0.185}] [expr {$first_piece + 0.18}]
 rect metal2 [lindex $mirror_riser 0] [expr {$top_piece - 0.18}] $head_left [expr {$top_piece + 0.18}]
 rect metal2 [lindex $mirror_riser 0] [lindex $mirror_bus 0] [lindex $mirror_riser 1] [expr {$top_piece + 0.18}]
+
+# Tie the substrate over the bridge to vss, through a riser beyond the fine pair
+set bridge_tap [expr {$top_piece + 1.2}]
+set vss_riser [expr {[lindex $fine end] + 4.9}]
+tap hvpsc hvpsd [expr {$head_left - 0.2}] $bridge_tap [expr {$head_right + 0.2}] [expr {$bridge_tap + 0.16}]
+rect metal1 [expr {$head_right + 0.2}] [expr {$bridge_tap - 0.05}] [expr {$vss_riser + 0.3}] [expr {$bridge_tap + 0.21}]
+rect metal1 $vss_riser [lindex $vss_bus 0] [expr {$vss_riser + 0.3}] [expr {$bridge_tap + 0.21}]
+rect metal1 [expr {$ptap_right + 0.21}] [lindex $vss_bus 0] $vss_riser [lindex $vss_bus 1]
 puts "bridge drawn"
 
 # vdda feeds nothing in the block, so its port is a pad in the corner
