@@ -19,14 +19,16 @@ xshift vdda vddl vss out2 comp pbias down_shifter
 xwire_bias vss tail_coarse pbias nbias vmid wires_bias
 xwire_trim vss tail_fine t0 t1 t2 t3 t4 t5 wires_trim
 xwire_sampler vss ramp_coarse hold_l hold wires_sampler
-xwire_comparator vss pix ramp_fine vref out1 wires_comparator
+xwire_comparator vss pix ramp_fine vref wires_comparator
 xwire_cs vss out2 wires_cs
 xwire_shift vss comp wires_shift
 .ends column
 
 * Estimated wire loads
 * Metal1 to Metal3 over field at about 0.15 fF/um, lengths from a column
-* about 10 um wide, with the blocks stacked along it.
+* about 10 um wide, with the blocks stacked along it. The comparator and the
+* trim DAC are drawn, so their own wiring comes from extraction, and only
+* the routes between blocks and to the buses are estimated here.
 
 .subckt wires_bias vss tail_coarse pbias nbias vmid
 c_tail_coarse tail_coarse vss 8f   ; 50 um to the coarse pair
@@ -51,11 +53,10 @@ c_hold_l hold_l vss 15f            ; 100 um from the controller
 c_hold hold vss 5f                 ; 30 um to the coarse pair
 .ends wires_sampler
 
-.subckt wires_comparator vss pix ramp_fine vref out1
+.subckt wires_comparator vss pix ramp_fine vref
 c_pix pix vss 50f                  ; column line inside the converter
 c_ramp_fine ramp_fine vss 20f      ; the column's share of the ramp bus and its tap
 c_vref vref vss 20f                ; the column's share of the reference bus
-c_out1 out1 vss 3f                 ; local
 .ends wires_comparator
 
 .subckt wires_cs vss out2

@@ -20,5 +20,5 @@ xload out1 mirror vss vss sg13_hv_nmos w=8u l=1u ng=2     ; matches xdiode
 * took over 100 ns in simulation. At 200 kOhm out1 rose to within 0.1 V of the
 * coarse tail at low pixel levels, so the coarse device went into triode and
 * its common source moved the held level by up to 0.9 mV before the fine trip.
-xbridge out1 mirror vss rhigh w=0.5u l=31u  ; 100 kOhm keeps out1 0.18 V below the coarse tail near 0.59 V, and decisions within 20 ns at 7 mV
+xbridge out1 mirror vss rhigh w=0.5u l=31u  ; 100 kOhm keeps out1 0.18 V below the coarse tail near 0.59 V, and decisions within 20 ns at 7 mV; drawn as three 10.3u pieces in series
 .ends comparator

@@ -139,7 +139,7 @@ ccomp comp vss 5f
 xwire_bias vss tail_coarse pbias nbias vmid wires_bias
 xwire_trim vss tail_fine t0 t1 t2 t3 t4 t5 wires_trim
 xwire_sampler vss ramp_coarse hold_l hold wires_sampler
-xwire_comparator vss pix ramp_fine vref out1 wires_comparator
+xwire_comparator vss pix ramp_fine vref wires_comparator
 xwire_cs vss out2 wires_cs
 xwire_shift vss comp wires_shift
 
