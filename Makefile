@@ -97,9 +97,13 @@ noise-budget:
 	$(TCLSH) scripts/noise_budget.tcl --parameters $(NOISE_RUN)/noise.txt --level 964 \
 		--seeds 40 --pairs "16 32 64" --run $(NOISE_RUN)/run
 
-# Print the open items even when the sign-off fails
+# Sign off the drawn blocks and the column, and print the open items even
+# when one of them fails
+CONFIGS := signoff/comparator.toml signoff/trim_dac.toml signoff/column.toml
 signoff: all
-	status=0; $(SIGNOFF) run signoff/column.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=$$?; \
+	done; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 test: all test-measure test-model signoff
