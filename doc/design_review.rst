@@ -93,9 +93,13 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        top (step 29) boundaries and reports the largest magnitude. The boundary budget
        carries the gm change and the pedestal slope.
      - The boundary bench (``error_lsb`` and ``untrimmed_lsb`` over three boundaries).
-       After calibration steps 14 and 29 hold within 0.16 LSB at tt, but step 1 reads
-       -0.6 to -0.95 LSB, because the held level at steps 1 and 2 differs by 0.4 to 0.9 mV
-       where only the switch NMOS conducts. Listed as pending (``boundary_level``).
+       Step 1 read -0.6 to -0.95 LSB after calibration while steps 14 and 29 held within
+       0.16 LSB. The cause was not the switch but the comparator: at the hold at k + 1 the
+       pixel lies 46 mV below the held level, out1 rose to within 0.1 V of the coarse
+       tail, the pixel's device went into triode, and its common source fell by 10 mV at
+       the fine trip, which took the held level down by 1.2 mV through the hold device's
+       gate. A 100 kOhm bridge instead of 200 kOhm keeps out1 0.18 V below the tail, and
+       step 1 now reads about -0.3 LSB at tt (see the README for every corner and seed).
    * - S2
      - A comparator offset that moves the first forced residue from 14 to 25 mV puts the
        second at 57 mV, beyond the usable 53 mV, so the search reads a long span and
@@ -131,13 +135,14 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - At 12 mV of overdrive the comparator decided about 13 ns after the step, so late
        decisions left residues up to about 49 mV against the usable 53 mV.
      - major
-     - Shorter pairs, a clamped out2 and a lighter keeper. A row of the project's own,
-       ``decision_margin``, holds the margin left by a late decision to 12 mV at every
-       corner.
-     - Decision bench: 7.9, 9.6 and 8.4 mV of overdrive, 13.2, 11.4 and 12.6 mV of
-       margin at tt, slow_cold and fast_hot. slow_cold misses by 0.6 mV and is listed.
-       Sampling comp on the next rising edge with a later staircase step would give the
-       decision about 20 ns; that change of the conversion timing has not been made.
+     - Shorter pairs, a clamped out2 and a lighter keeper, and then a change of the
+       conversion timing (T cases): the ramps step 5 ns after the rising edge and the
+       controller samples comp on the next rising edge, so a decision has 20 ns instead
+       of 12.5 ns. A row of the project's own, ``decision_margin``, holds the margin left
+       by a late decision to 12 mV at every corner.
+     - Decision bench: 4.3, 2.9 and 6.9 mV of overdrive, 16.7, 18.1 and 14.1 mV of margin
+       at tt, slow_cold and fast_hot, on the schematic before the comparator was drawn.
+       The CI run's figures on the extracted comparator are in the README.
    * - C4
      - The untrimmed boundary error spanned -1.14 to +3.96 LSB over five seeds against a
        trim reach of about 3.8 LSB.
@@ -212,7 +217,8 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - After calibration steps 1 and 29 failed at every tt seed, because the held levels
        at k and k + 1 differed with the comparator's overdrive at the hold.
      - blocking
-     - Fixed with C2 at steps 14 and 29. Step 1 remains (see S1).
+     - Fixed with C2 at steps 14 and 29, and at step 1 with the comparator's 100 kOhm
+       bridge (see S1).
      - Boundary bench.
    * - K4
      - The model's pedestals and fine delay are fitted on the very forced holds it is

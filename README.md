@@ -163,13 +163,17 @@ bench over 30 seeds at each corner (`doc/boundary_seeds.md`); it has not been ru
 
 ### Conversion
 
-The bench staircase steps to V(k) = 0.53 V + k x 32 mV on each rising clock edge. The
-sampler tracks it, and the controller samples the comparator on each falling edge. At the
-first falling edge that shows the tracked level above the pixel, the controller latches k
-and opens the sampler, so V(k) stays on the hold capacitor. A decision that comes one step
-late holds and latches k + 1, and the overlap of the fine range absorbs it. In the fine phase
-the fine ramp starts at VREF + 8 mV and falls 0.98 mV a cycle, and the controller latches
-the fine count F at the first falling edge that shows the comparator tripped. The code is
+The bench staircase steps to V(k) = 0.53 V + k x 32 mV 5 ns after the rising clock edge
+that starts cycle k, and retraces from step 31 to step 0 5 ns after the edge that starts a
+conversion. The sampler tracks it, and the controller samples the comparator on every rising
+edge. At the first edge that shows the tracked level above the pixel, 20 ns after the step,
+the controller latches k and raises hold_l. The sampler opens about 1 ns later, before the
+staircase moves on, so V(k) stays on the hold capacitor. A decision that comes one step late
+holds and latches k + 1, and the overlap of the fine range absorbs it. In the fine phase the
+fine ramp starts at VREF + 8 mV, 5 ns after the edge that starts cycle 32, and falls 0.98 mV a
+cycle. The controller latches the fine count F at the first edge that shows the comparator
+tripped. The last fine sample falls on the edge that also stores the code and starts the next
+conversion, so the controller takes that sample from comp directly. The code is
 
     D = 32 k - F + 40, clipped to 0 .. 1023
 
@@ -187,7 +191,7 @@ and the CDS output is D(reset) - D(signal). The constant puts 0.50 V near code 0
 | down_shifter | `analog/down_shifter.spice` | sg13_hv_nmos clamp into an sg13_lv inverter with keeper |
 | drive_buffer | `analog/drive_buffer.spice` | two sg13_lv inverters between each controller output and the analog blocks |
 | column | `analog/column.spice` | the top netlist, with the estimated wire loads of each block in a subcircuit of its own |
-| controller | `rtl/column_controller.sv` | conversion logic (counts, samples on the falling edge, forms the code and the CDS) and the start-up trim search |
+| controller | `rtl/column_controller.sv` | conversion logic (counts, samples comp on the rising edge, forms the code and the CDS) and the start-up trim search |
 
 ### Sampler gate drive
 
@@ -202,7 +206,7 @@ dummy PMOS wells sit on the rail. The shifter from VDDL has NMOS cascodes on vmi
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| clk | input | 1 | 40 MHz clock, both edges used |
+| clk | input | 1 | 40 MHz clock; every flip-flop and every comp sample is on the rising edge, and the bench ramps step 5 ns after it |
 | rst_n | input | 1 | asynchronous reset, active low |
 | start | input | 1 | starts a conversion at the rising edge that samples it |
 | sample_reset | input | 1 | taken with start: the conversion is of the reset level |
@@ -228,7 +232,7 @@ reaches it from the down-shifter.
 
 While `cal_busy` is high the bench must hold the pixel at the calibration level plus
 `dither` x 62.5 uV. The search converts once normally, then forces pairs of holds at step k
-and k + 1 (hold_l rises at the falling edge of cycle k whatever comp shows). It picks k from
+and k + 1 (hold_l rises at the edge that ends cycle k whatever comp shows). It picks k from
 the first code so that the forced hold at k predicts a fine count of 5 to 36. Each pass
 converts `PAIRS` pairs (64 by default) with the dither index stepping from pair to pair, and
 sums F(k + 1) - F(k). Passes 0 to 5 set trim bits 5 to 0 in turn and keep a bit when the sum
@@ -302,7 +306,7 @@ model's tests, and `make noise-budget` repeats the search over 40 fixed seeds.
 | column | `benches/column.sp` | digital CDS at 5%, 50% and 95% of full scale, each point one reset and four signal conversions a quarter LSB apart: `cds_error_lsb`, `midscale_lsb`, `power_uw` (VDDA over the whole run), `oxide_v` |
 | seam | `benches/seam.sp` | 12 conversions half an LSB apart across the decision between holding step 14 and step 15: `max_step_lsb`, `reversals` |
 | boundary | `scripts/boundary_bench.tcl`, `benches/boundary_*.inc` | characterisation of the column's own devices for the model, the search on the model, then holds forced at k and k + 1 at steps 14, 1 and 29 at the mid and the found code, errors from interpolated trip times: `error_lsb`, `untrimmed_lsb`, `agreement_lsb`, `trim_code` |
-| decision | `benches/decision.sp` | the coarse decision near step 14: overdrive needed at the falling edge, the held level's kick, and the fine range left by a late decision: `overdrive_mv`, `kick_mv`, `fine_margin_mv` |
+| decision | `benches/decision.sp` | the coarse decision near step 14: overdrive needed at the sampling edge, the held level's kick, and the fine range left by a late decision: `overdrive_mv`, `kick_mv`, `fine_margin_mv` |
 | noise | `benches/noise.sp` | .noise on the comparator and CS stage at the trip point, referred to the input by the gain at 1 kHz: `input_uv` |
 | delay | `benches/delay.sp` | the fine ramp at 39.2 mV/us through 1 kOhm, from the static trip point to comp: `fine_ns` |
 | sampler | `benches/sampler.sp` | nine conversions spaced as the controller spaces them: pedestal at steps 0/1, 14/15 and 30/31, its change, the held level's drift over the fine phase, on resistance and oxide stress |

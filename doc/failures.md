@@ -58,7 +58,33 @@ fast_hot and 85 C). The keeper is now 0.15u/10u, and the noise figure fell to 10
 **Bridge of 100 kOhm.** It raised the fast_hot overdrive to 13.5 mV and the fine delay to
 48 ns, and was reverted to 200 kOhm.
 
+**Coarse device in triode at low levels.** After calibration step 1 read -0.6 to -0.95 LSB
+while steps 14 and 29 held within 0.16 LSB. In the forced hold at step 2 the pixel lies 46 mV
+below the held level, and with the 200 kOhm bridge out1 rose to 1.196 V against a coarse tail
+of 1.291 V, so the pixel's device went into triode. At the fine trip out1 returned to 0.82 V,
+the tail fell by 10.6 mV, and the held level followed by 1.18 mV through the hold device's
+gate, which couples about a tenth of any tail move into the hold node. At step 15 the tail sits
+0.4 V higher and the same swing left the device saturated (tt, nominal). A 50 kOhm bridge cut
+the held level's move to 0.10 mV but needed 12 mV of overdrive at fast_hot even with 20 ns to
+decide. The bridge is now 100 kOhm, which moves the held level by 0.31 mV at step 2 and 0.08 mV
+at step 15, and the conversion timing gives the decision 20 ns (see Controller co-simulation).
+
+**Coarse pair's gm over the range.** The drawn comparator's own bench finds the coarse pair's
+gm 0.8 to 1.5% higher at a held level of 1.5 V than at 0.5 V, against the 0.3% budget, with a
+fixed tail current. The pair's source-drain voltage runs from about 0.6 to 1.6 V over the range,
+and at 0.5 um the thick-oxide device's output conductance is large. Longer pairs of the same
+W/L (40u/1u: 0.41%, 80u/2u: 0.25%) or a cascode on each coarse device (0.15 to 0.22%) meet it
+on the schematic, but each puts more gate or drain capacitance on the hold node, which C2 of
+the design review took off. Not fixed; listed in signoff/pending.
+
 ## Sampler
+
+**Step 0 held 25 ns after a release.** With the new timing step 0 settles within 5 ns of the
+retrace, yet its pedestal at the trip is +1.86 mV against -0.61 mV at step 1 (tt). An earlier
+hold of step 0, 35 ns after the release instead of 25 ns, read -0.08 mV. The drive rail has not
+recovered from the release transition's draw when step 0 is held, and the switch and dummy
+charges do not cancel the rail's level. Not fixed when this was written; it sets the pedestal
+change and step pedestal rows.
 
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
 from the shifter node that falls first.
@@ -153,6 +179,14 @@ corners). Not fixed yet, and listed.
 The unit diode has 64 units instead of 63.
 
 ## Controller co-simulation
+
+**12.5 ns for a coarse decision.** comp was sampled on the falling edge, 12.5 ns after each
+staircase step, and the comparator needed 8 to 10 mV of overdrive to be seen in time, which
+left 11.7 to 12.9 mV of fine range for offset. The ramps now step 5 ns after the rising edge and
+the controller samples on the next rising edge, so a decision has 20 ns and the sampler opens
+about 1 ns after the edge, before the staircase moves. The last fine sample then falls on the
+edge that stores the code, so the controller takes it from comp directly, for the code and the
+calibration sums alike.
 
 **XSPICE time behind vtime.** d_cosim printed "XSPICE time is behind vtime" up to 1,128 times
 when the transient's largest step was forced to 50 ps, and once when a logic input edge fell
