@@ -16,7 +16,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all cosim probes layout convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
+.PHONY: all cosim probes layout pictures convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
 
 all: cosim probes layout
 
@@ -25,6 +25,11 @@ cosim: $(COSIM_LIB)
 probes: $(OXIDE_PROBES)
 
 layout: $(LAYOUTS)
+
+# Draw the documentation's pictures of the drawn blocks, outside CI
+pictures: layout
+	$(TCLSH) scripts/layout_picture.tcl build/layout/comparator.gds doc/comparator_layout.png
+	$(TCLSH) scripts/layout_picture.tcl build/layout/trim_dac.gds doc/trim_dac_layout.png
 
 # Draw one block from its Magic script, which writes build/layout/NAME.gds
 build/layout/%.gds: layout/%.tcl
