@@ -53,7 +53,7 @@ vresidue residue 0 0
 bcoarse coarse_source 0 v = v(mode)*(v(level) + v(residue))
 + + (1 - v(mode))*(0.53 + 0.032*stair(cycle(max(time - first, 0))))
 rcoarse coarse_source ramp_coarse 1k noisy=0
-bfine fine_source 0 v = 1.0 + v(mode)*0.08*tanh(v(servo)/0.08)
+bfine fine_source 0 v = 1.0 + v(mode)*0.1*tanh(v(servo)/0.1)
 + + (1 - v(mode))*fall(cycle(max(time - first, 0)))
 rfine fine_source ramp_fine 1k noisy=0
 

@@ -11,10 +11,11 @@ namespace eval ::measure::characterise {
     variable hold_capacitance 200e-15
     variable decision_time 12.5e-9
 
-    # Largest servo error on out1 (10 uV at the input at a gain of 10) and
-    # the servo's reach, 80 mV, with room for its tanh limit
+    # Largest servo error on out1 (25 uV at the input at a gain of 4) and
+    # the servo's reach, 100 mV, with room for its tanh limit. At code 0 a
+    # 56 mV residue needs about 75 mV of fine input before offset.
     variable servo_error_limit 1e-4
-    variable fine_limit_mv 75.0
+    variable fine_limit_mv 95.0
 }
 
 # Static trips and noise
