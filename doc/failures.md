@@ -83,8 +83,18 @@ the design review took off. Not fixed; listed in signoff/pending.
 retrace, yet its pedestal at the trip is +1.86 mV against -0.61 mV at step 1 (tt). An earlier
 hold of step 0, 35 ns after the release instead of 25 ns, read -0.08 mV. The drive rail has not
 recovered from the release transition's draw when step 0 is held, and the switch and dummy
-charges do not cancel the rail's level. Not fixed when this was written; it sets the pedestal
-change and step pedestal rows.
+charges do not cancel the rail's level. At tt the rail sits at 2.211 V at step 0's hold against 2.265 V at rest,
+and the held level moves by about 0.045 mV for each mV of rail at the hold. This sets the
+pedestal change and step pedestal rows.
+
+**Rail source boosted through a coupling capacitor, and reverted.** The rail source's gate was
+put on its own node, held at pbias through a 4 MOhm rhigh and coupled to the rail by 1 pF, so
+that a droop turns the source harder on with no added static current. At tt the rail was only
+3.4 mV short at step 0's hold, the step pedestal fell from 2.47 to 0.07 LSB and the drift from
+0.055 to 0.010 LSB. At slow_cold the rail then took about 1.3 us to settle after a hold, the
+drift rose to 0.345 LSB, and step 0 still sat 1.04 mV from step 1, so the change was reverted
+(sampler bench, nominal, all three corners). The step pedestal also misses at steps 14 and 15
+and 30 and 31 on its own, by 0.035 and 0.033 mV at tt.
 
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
 from the shifter node that falls first.
