@@ -96,7 +96,11 @@ vpixel pixel_source 0 dc {level_middle} ac 1 pwl(
 + {first + 2*span + 1n} {level_middle} {first + 2*span + 3n} {level_bottom}
 + {first + 4*span + 1n} {level_bottom} {first + 4*span + 3n} {level_top}
 + )
-rpixel pixel_source pix 2k noisy=0
+* The control shifts the pixel by the comparator's own offset before the
+* forced holds, so that the residues sit 14 and 46 mV above the comparator's
+* trip whatever its offset.
+vpixel_shift pixel_shifted pixel_source 0
+rpixel pixel_shifted pix 2k noisy=0
 
 * column, comparator output loaded by the controller input
 xcol vdda vss vddl pix ramp_coarse ramp_fine vref iref

@@ -21,6 +21,8 @@ alter vcode dc = 32
 dc vresidue -20m 30m 0.1m
 meas dc rise_offset when v(comp)=$&half rise=1
 echo "rise_offset_v $&rise_offset" > static.txt
+let shift = -rise_offset
+set pixel_shift = "$&shift"
 if characterise > 0
   let upper = rise_offset + 0.5m
   let lower = rise_offset - 10m
@@ -70,7 +72,10 @@ end
 
 * Forced holds at the run's code, the middle pair first. A largest step of
 * 1 ns moved the boundary errors by at most 0.03 LSB against 0.5 ns, at about
-* two thirds of the run time.
+* two thirds of the run time. With 7 mV of offset the hold at k + 1 of a
+* pixel 14 mV below step k left the fine range, so the pixel moves by the
+* offset.
+alter vpixel_shift dc = $pixel_shift
 alter vmode dc = 0
 alter gservo gain = 0
 alter vcode dc = $&trim_code
@@ -90,6 +95,7 @@ while index < conversions
     let level = level_top
   end
   let fine_start = first + index*span + 32*period + ramp_delay
+  let level = level + $pixel_shift
   let fine_end = first + (index + 1)*span
   echo "hold $&step $&level $&fine_start $&fine_end" >> plan.txt
   let index = index + 1

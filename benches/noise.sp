@@ -53,6 +53,11 @@ cservo servo 0 1
 rservo servo 0 1e6 noisy=0
 .nodeset v(servo)=0
 
+* Start the operating point near the trip. Without it gmin and source
+* stepping failed on the extracted comparator at tt and -40 C, and the
+* transient fallback settled with the servo at its limit.
+.nodeset v(xcolumn.out1)=0.82 v(xcolumn.out2)=0.9 v(xcolumn.xshift.low)=0.9 v(comp)=0
+
 * column, comp loaded by a standard-cell input
 xcolumn vdda vss vddl pix ramp_coarse ramp_fine vref iref
 + hold_l t0 t1 t2 t3 t4 t5 bt0 bt1 bt2 bt3 bt4 comp column

@@ -37,11 +37,12 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        residue, which the 64-cycle fine ramp cannot reach, so every pass reads short and
        the search runs to code 0.
      - blocking
-     - The calibration level sits 14 mV below step 14, k comes from the first full
-       conversion, and a forced conversion that does not trip counts as a span too long.
+     - The calibration level sits 11 mV below step 14 (14 mV in the model's own tests), k
+       comes from the first full conversion, and a forced conversion that does not trip
+       counts as a span too long.
      - The model tests of a first decision one step late and of a forced conversion that
        does not trip (late cases). The boundary bench forces k and k + 1 with the pixel
-       14 mV below step k.
+       14 mV below step k, moved by the comparator's measured offset.
    * - R3
      - A block deck at seed 3 draws other mismatch than the column at seed 3, so the
        model would trim out a mismatch that the transistors do not have.
@@ -163,9 +164,11 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - blocking
      - The model showed that the usable first residue, as the comparator sees it, runs
        from about +2 to +21 mV, because below +2 mV comp is low when the fine ramp starts.
-       The level now sits 14 mV below step 14, k is chosen for a first fine count of 5 to
-       36, and a forced conversion counts only after comp has been high in the fine
-       phase (see K1).
+       The level sat 14 mV below step 14, k is chosen for a first fine count of 5 to 36,
+       and a forced conversion counts only after comp has been high in the fine phase (see
+       K1). With the drawn comparator, whose offsets ran from -7.8 to +0.3 mV, a -7.8 mV
+       offset put the first residue at 21.8 mV and the search ended at code 53, so the
+       transistor benches now place the level 11 mV below step 14.
      - Model tests at offsets of -12 to +12 mV at both ends of the untrimmed spread: 23 of
        26 pass. At -1.2 LSB and -12 mV, and at +4.0 LSB and -10 or -12 mV, the hold at
        k + 1 does not trip and the search ends off or flags an error. Listed misses.

@@ -14,8 +14,10 @@ set offset_tolerance 1e-6
     set static [dict get $characterised static]
     set untrimmed [dict get $characterised untrimmed]
 
-    # Search on the model, then hold at the code it found
-    set search [::calibration::search $folder [dict get $characterised parameters]]
+    # Search on the model, then hold at the code it found. The transistor
+    # holds move the pixel by the comparator's offset, so the model's move too.
+    set below_mv [expr {14.0 + [dict get $static rise_offset_v] * 1000.0}]
+    set search [::calibration::search $folder [dict get $characterised parameters] $below_mv]
     set found [dict get $search code]
     set calibrated_folder [file join $folder calibrated]
     ::calibration::boundary_deck $calibrated_folder $found 0 6

@@ -9,8 +9,11 @@ namespace eval ::calibration {
     variable script calibration
     variable mid_code 32
 
-    # Calibration level, 14 mV below step 14, as the forced holds place the pixel
-    variable calibration_level_mv 964.0
+    # Calibration level, 11 mV below step 14. The drawn comparator's offsets
+    # run from about -8 to 0 mV, and a first residue of 2 to 21 mV as the
+    # comparator sees it keeps both forced holds inside the fine range, so
+    # the level sits at the middle of that window for a -1.5 mV offset.
+    variable calibration_level_mv 967.0
 }
 
 proc ::calibration::progress {message} {
@@ -145,15 +148,16 @@ proc ::calibration::characterise {folder conversions} {
 # Run the trim search on the model
 # Returns a dict with the found code under code, and the model's boundary
 # errors at the found and the mid code, each a dict from step to error,
-# under errors.
-proc ::calibration::search {folder parameter_file} {
+# under errors. below_mv places the model's pixel below each step, as the
+# transistor holds place theirs.
+proc ::calibration::search {folder parameter_file {below_mv 14.0}} {
     global root
     variable calibration_level_mv
     variable mid_code
     set run [file join $folder search]
     set command [list [info nameofexecutable] [file join $root scripts calibrate.tcl] \
                      --parameters $parameter_file --level $calibration_level_mv \
-                     --seed [seed] --noise on --run $run]
+                     --seed [seed] --noise on --run $run --below [format %.4f $below_mv]]
     progress "searching on the model in [file tail $run]"
     set failed [catch {exec {*}$command 2>@1} output]
     set channel [open [file join $folder search.log] w]

@@ -99,8 +99,9 @@ tests (`make test-model`) list three misses at comparator offsets of 10 and 12 m
 ## Getting started
 
 The project needs these tools on the PATH: ngspice 45 with its XSPICE code models and the
-`vlnggen` script, Verilator, tclsh 8.6 with tcllib, GNU make, and `signoff`, the sign-off
-command that judges every bench against the specification's limits. Only a run whose last
+`vlnggen` script, Verilator, Icarus Verilog, Magic, Netgen, KLayout, tclsh 8.6 with tcllib,
+GNU make, and `signoff`, the sign-off command that judges every bench against the
+specification's limits and runs DRC, LVS and extraction on the drawn blocks. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list. The IHP SG13G2 kit must be in `$PDK_ROOT/ihp-sg13g2`.
 
@@ -183,14 +184,14 @@ and the CDS output is D(reset) - D(signal). The constant puts 0.50 V near code 0
 
 | Block | File | Function |
 |---|---|---|
-| comparator | `analog/comparator.spice` | two sg13_hv_pmos pairs, each in its own n-well tied to its common source, into one sg13_hv_nmos mirror |
+| comparator | `analog/comparator.spice`, `layout/comparator.tcl` | two sg13_hv_pmos pairs, each in its own n-well tied to its common source, into one sg13_hv_nmos mirror, with a 100 kOhm rhigh bridge from out1 to the mirror; drawn |
 | cs_stage | `analog/cs_stage.spice` | sg13_hv_nmos common source with a cascode on VDDL, a 10 uA PMOS load with its own cascode on VDDL, and a PMOS clamp that holds out2 near 2 V |
-| trim_dac | `analog/trim_dac.spice` | 63 unit sinks in binary groups, switched in their source legs by VDDL logic, folded into the fine tail over a 15 uA fixed part |
+| trim_dac | `analog/trim_dac.spice`, `layout/trim_dac.tcl` | 63 unit sinks in binary groups, switched in their source legs by VDDL logic, folded into the fine tail over a 15 uA fixed part; drawn |
 | sampler | `analog/sampler.spice` | transmission gate with half-size dummies, 200 fF cap_cmim, level shifter with cascodes on vmid from VDDL to a local 2.25 V drive rail from a PMOS source follower |
 | bias | `analog/bias.spice` | mirrors from the 5 uA bench reference, 5-bit trim, coarse tail, mid-rail bias vmid |
 | down_shifter | `analog/down_shifter.spice` | sg13_hv_nmos clamp into an sg13_lv inverter with keeper |
 | drive_buffer | `analog/drive_buffer.spice` | two sg13_lv inverters between each controller output and the analog blocks |
-| column | `analog/column.spice` | the top netlist, with the estimated wire loads of each block in a subcircuit of its own |
+| column | `analog/column.spice` | the top netlist, with the estimated loads of the routes between blocks and to the buses |
 | controller | `rtl/column_controller.sv` | conversion logic (counts, samples comp on the rising edge, forms the code and the CDS) and the start-up trim search |
 
 ### Sampler gate drive
@@ -201,6 +202,29 @@ channel or bulk. Its gate therefore swings between 0 and a local drive rail of 2
 at half VDDA on four diodes, fed by one pbias unit (5 uA) with a 0.5 pF reservoir, and it
 recovers within 65 to 116 ns of each transition, long before the fine phase. The switch and
 dummy PMOS wells sit on the rail. The shifter from VDDL has NMOS cascodes on vmid.
+
+### Layout
+
+The comparator and the trim DAC are drawn by Magic scripts that place the kit's device
+generators and wire them by hand (`layout/*.tcl`, built by `make layout` into
+`build/layout/`; the GDS is never committed). Each has a sign-off configuration of kind
+analog, which runs the kit's DRC and an LVS against its schematic, extracts its capacitance,
+and simulates its own bench on the extracted netlist at tt, slow_cold and fast_hot.
+
+| Block | Drawn as | Area | Own row |
+|---|---|---|---|
+| comparator | each pair in its own n-well as dummy, B, A, A, B, dummy, every device two units of two 5 um fingers; the mirror as dummy, diode, load, load, diode, dummy under the gap between the wells; the bridge as three 10.3 um rhigh pieces in series | 756 um2 | `comparator_gm`: the coarse pair's gm within 0.3% over held levels of 0.5 to 1.5 V |
+| trim_dac | the 63 units and a dummy in an 8 x 8 array in which every binary group is point symmetric about the centre, the diode's 64 units and the group switches beside it, the PMOS fold and fixed units in one n-well row | 17,638 um2 | `trim_monotonic`: the tail rises at every code step, at every corner and seed |
+
+![Comparator layout](doc/comparator_layout.png)
+
+![Trim DAC layout](doc/trim_dac_layout.png)
+
+The pictures are drawn from the GDS by `scripts/layout_picture.tcl` (`make pictures`). The
+column simulates the comparator from its extracted layout. It simulates the trim DAC from its
+schematic, because Magic extracts each of the DAC's 262 fingers as a device of its own and
+the column's transients then ran about three times slower. The DAC's own configuration signs
+off its extracted tail.
 
 ### Controller ports
 
@@ -245,9 +269,12 @@ A forced hold can leave the held level below the pixel, so that comp is low when
 ramp starts and rises only after the ramp's 8 mV start step has given it enough overdrive. A
 forced conversion therefore counts only once comp has been seen high in the fine phase. The
 hold at k + 1 trips within the 64 fine cycles only while the first residue, as the
-comparator sees it, stays below about +21 mV. Place the calibration level 14 mV below step
-14 (0.964 V), so that offsets up to about 10 mV either way are calibrated at both ends of
-the untrimmed spread. Three of the model's offset cases at 10 and 12 mV are listed misses
+comparator sees it, stays below about +21 mV, and a first residue below about +2 mV can
+read wrong. The first residue as the comparator sees it is the level's distance below step
+14 less the comparator's offset. Place the calibration level 11 mV below step 14 (0.967 V),
+so that offsets from about -10 to +9 mV are calibrated. The drawn comparator's offsets ran
+from -7.8 to +0.3 mV over the corners and seeds of the CI run. The model's own tests place
+the level 14 mV below the step, and two of their offset cases at -12 mV are listed misses
 (`tests/model/misses.txt`).
 
 A search whose span is still more than half an LSB long at code 63, or short at code 0, has
@@ -305,13 +332,15 @@ model's tests, and `make noise-budget` repeats the search over 40 fixed seeds.
 |---|---|---|
 | column | `benches/column.sp` | digital CDS at 5%, 50% and 95% of full scale, each point one reset and four signal conversions a quarter LSB apart: `cds_error_lsb`, `midscale_lsb`, `power_uw` (VDDA over the whole run), `oxide_v` |
 | seam | `benches/seam.sp` | 12 conversions half an LSB apart across the decision between holding step 14 and step 15: `max_step_lsb`, `reversals` |
-| boundary | `scripts/boundary_bench.tcl`, `benches/boundary_*.inc` | characterisation of the column's own devices for the model, the search on the model, then holds forced at k and k + 1 at steps 14, 1 and 29 at the mid and the found code, errors from interpolated trip times: `error_lsb`, `untrimmed_lsb`, `agreement_lsb`, `trim_code` |
+| boundary | `scripts/boundary_bench.tcl`, `benches/boundary_*.inc` | characterisation of the column's own devices for the model, the search on the model, then holds forced at k and k + 1 at steps 14, 1 and 29 at the mid and the found code, with the pixel 14 mV below step k as the comparator sees it (moved by its measured offset, in the model too), errors from interpolated trip times: `error_lsb`, `untrimmed_lsb`, `agreement_lsb`, `trim_code`, `offset_mv` |
 | decision | `benches/decision.sp` | the coarse decision near step 14: overdrive needed at the sampling edge, the held level's kick, and the fine range left by a late decision: `overdrive_mv`, `kick_mv`, `fine_margin_mv` |
 | noise | `benches/noise.sp` | .noise on the comparator and CS stage at the trip point, referred to the input by the gain at 1 kHz: `input_uv` |
 | delay | `benches/delay.sp` | the fine ramp at 39.2 mV/us through 1 kOhm, from the static trip point to comp: `fine_ns` |
 | sampler | `benches/sampler.sp` | nine conversions spaced as the controller spaces them: pedestal at steps 0/1, 14/15 and 30/31, its change, the held level's drift over the fine phase, on resistance and oxide stress |
 | trim | `benches/trim.sp` | fine tail at every trim code |
 | convert | `benches/convert.sp` | one reset and one signal conversion, for `make convert` |
+| comparator_gm | `benches/comparator_gm.sp` | the drawn comparator alone, tails from bench sources: the coarse pair's gm at the trip at held levels of 0.5 to 1.5 V and its spread, `gm_spread_pct` (`signoff/comparator.toml`) |
+| tail | `benches/trim_dac_tail.sp` | the drawn trim DAC alone: its tail at every code, `nonrising_steps`, `smallest_step_na`, `range_ua` (`signoff/trim_dac.toml`) |
 
 The column, seam and convert benches run through `scripts/calibrated_bench.tcl`: it
 characterises the column at the mid code with the middle pair of forced holds, runs the
@@ -338,11 +367,12 @@ sampler's devices to 2.5 V. The probes are generated from the netlists by
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the column top |
+| `layout/` | one Magic Tcl script a drawn block, which `make layout` runs into `build/layout/` |
 | `rtl/` | the controller in SystemVerilog and its co-simulation wrapper |
 | `model/` | the real-number model of the column and its Icarus benches |
 | `benches/` | ngspice decks, one a bench, and their shared fixtures |
-| `measure/`, `scripts/` | measurement code, bench drivers and post scripts in Tcl, the probe generator, and the table writers of the long sweeps |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `measure/`, `scripts/` | measurement code, bench drivers and post scripts in Tcl, the probe generator, the table writers of the long sweeps, and the layout picture writer |
+| `signoff/` | the sign-off configurations (the column, and the drawn comparator and trim DAC), the locked limits and the pending list |
 | `sweeps/` | the configuration of the crossed corners, run by a make target outside CI |
 | `tests/` | the measurement and model tests, their hand-written and generated cases, and the planted faults in `tests/faults/` |
-| `doc/` | the design review findings, the design failures met, and the records of the long sweeps |
+| `doc/` | the design review findings, the design failures met, the records of the long sweeps, and the layout pictures (`make pictures`) |

@@ -188,6 +188,29 @@ corners). Not fixed yet, and listed.
 **Trim span 3.5% high.** The feed and fold drains sit at a higher voltage than their diodes.
 The unit diode has 64 units instead of 63.
 
+## Layout
+
+**Bridge not seen as a resistor by LVS.** Magic writes an rhigh without its nSD and EXTBlock
+layers. The comparator script copies each rhigh pSD shape to 7/0 and 111/0 in the GDS, and
+drops the generator's guard ring, whose p+ would fall under that nSD; a separate p+ strip ties
+the substrate.
+
+**A failed implant step left a GDS that make accepted.** Magic exits 0 after a Tcl error. The
+script now deletes the old GDS, writes a working file and renames it only at the end.
+
+**Minimum-area errors.** Lone gate pads on Metal1 (0.074 um2) and resistor heads joined by
+Metal1 straps failed the area rules. The pads grow by 0.04 um and the straps are on Metal2.
+
+**out1 wiring cost decision margin.** The first comparator layout put 11.8 fF on out1, which cut
+the decision bench's margin from 12.9 to 12.4 mV. The out1 devices now sit inside each pair and
+out1 drops between the wells onto the mirror, for 7.8 fF.
+
+**Extracted trim DAC three times slower.** Magic extracts every finger of the DAC as its own
+device, 262 against 79 in the schematic, also when the diode and switches are drawn as
+multi-finger devices, and the column's transients ran about three times slower on it. The
+column simulates the DAC's schematic, and the DAC's own configuration signs off its extracted
+tail.
+
 ## Controller co-simulation
 
 **12.5 ns for a coarse decision.** comp was sampled on the falling edge, 12.5 ns after each
@@ -251,6 +274,17 @@ the rising trip.
 one nested dc sweep with a servo on out1, 64 s for 64 codes and 9 residues at tt.
 
 ## Benches
+
+**Forced hold at k + 1 outside the fine range.** With the drawn comparator the boundary bench's
+offsets ran from -7.8 to +0.3 mV, and at -7.4 mV (tt, seed 4) and -7.8 mV (fast_hot, seed 4)
+the hold at step 15 of a pixel 14 mV below step 14 left about 53 mV of residue, beyond the
+fine range, so the characterisation stopped. The bench now moves the pixel by the offset that
+its static trip measures before the forced holds, and the model's holds move with it.
+
+**False operating point in the noise bench.** On the drawn comparator at tt and -40 C the
+operating point failed gmin and source stepping, and the transient fallback settled with the
+servo at its limit (out2 at 2.57 V). Node sets near the trip (out1, out2, the down-shifter's
+input and comp) fixed it.
 
 **Noise servo lost at slow_cold.** With the CS cascode in place, the noise bench's servo
 could no longer hold out2 at VDDL/3 at slow_cold and -40 C, and ended with out2 at 29 mV. The
