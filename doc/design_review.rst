@@ -100,7 +100,8 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        tail, the pixel's device went into triode, and its common source fell by 10 mV at
        the fine trip, which took the held level down by 1.2 mV through the hold device's
        gate. A 100 kOhm bridge instead of 200 kOhm keeps out1 0.18 V below the tail, and
-       step 1 now reads about -0.3 LSB at tt (see the README for every corner and seed).
+       step 1 now reads -0.13 to -0.33 LSB after calibration at every corner and seed (CI
+       run of commit 5529484, with the drawn comparator).
    * - S2
      - A comparator offset that moves the first forced residue from 14 to 25 mV puts the
        second at 57 mV, beyond the usable 53 mV, so the search reads a long span and
@@ -109,7 +110,7 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - The search takes k from the first conversion's full code, which carries the
        offset, and picks the step whose hold predicts a first fine count of 5 to 36.
      - The model tests at offsets from -12 to +12 mV in 2 mV steps at both ends of the
-       untrimmed spread (offsets cases). Three of the 26 cases are listed misses (see N1).
+       untrimmed spread (offsets cases). Two of the 26 cases are listed misses (see N1).
    * - C1
      - The drive rail fell from 2.21 to 2.12 V at each hold and recovered over about
        1.5 us, and the NMOS dummy's gate on it carried the rail into the held level: about
@@ -119,8 +120,9 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        on it. The sampler bench spaces its holds as conversions do, and a row of the
        project's own, ``sampler_drift``, holds the drift to 0.05 LSB.
      - Sampler bench: 0.022, 0.021 and 0.060 LSB at tt, slow_cold and fast_hot with the
-       first comparator, and 0.052 LSB at tt with the reworked one. About 0.04 LSB comes
-       through the comparator's mirror node. Listed as pending.
+       first comparator, and 0.061 LSB at tt with the drawn one and the new timing (CI run
+       of commit 5529484). Most of it comes through the comparator's mirror node. Listed as
+       pending.
    * - C2
      - The coarse decision's settling moved the held level by 2.7 mV when the switch
        opened while the pair still moved, and every forced hold at k sat 2 to 3.5 mV below
@@ -142,14 +144,15 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        of 12.5 ns. A row of the project's own, ``decision_margin``, holds the margin left
        by a late decision to 12 mV at every corner.
      - Decision bench: 4.3, 2.9 and 6.9 mV of overdrive, 16.7, 18.1 and 14.1 mV of margin
-       at tt, slow_cold and fast_hot, on the schematic before the comparator was drawn.
-       The CI run's figures on the extracted comparator are in the README.
+       at tt, slow_cold and fast_hot on the schematic, and 14.1 to 18.2 mV with the drawn
+       comparator in the CI run of commit 5529484. At the eight crossed corners the
+       schematic left 14.6 to 18.5 mV.
    * - C4
      - The untrimmed boundary error spanned -1.14 to +3.96 LSB over five seeds against a
        trim reach of about 3.8 LSB.
      - major
-     - With C1 and C2 fixed the spread shrank: the search finds codes 33 to 36 at tt over
-       five seeds, near the mid code and far from either end.
+     - With C1 and C2 fixed the spread shrank: the search finds codes 32 to 37 at every
+       corner and seed in the CI run of commit 5529484, at least 26 codes from either end.
      - Boundary bench (``trim_code``) at every corner and seed.
    * - C5
      - A goal on the untrimmed boundary error bounded a bench figure, which the goals
@@ -169,9 +172,10 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        K1). With the drawn comparator, whose offsets ran from -7.8 to +0.3 mV, a -7.8 mV
        offset put the first residue at 21.8 mV and the search ended at code 53, so the
        transistor benches now place the level 11 mV below step 14.
-     - Model tests at offsets of -12 to +12 mV at both ends of the untrimmed spread: 23 of
-       26 pass. At -1.2 LSB and -12 mV, and at +4.0 LSB and -10 or -12 mV, the hold at
-       k + 1 does not trip and the search ends off or flags an error. Listed misses.
+     - Model tests at offsets of -12 to +12 mV at both ends of the untrimmed spread, with
+       the level 14 mV below step 14: 24 of 26 pass on the new timing. At -1.2 LSB and at
+       +4.0 LSB with -12 mV the hold at k + 1 does not trip and the search ends off or
+       flags an error. Listed misses. The boundary bench at every corner and seed.
    * - N2
      - Calibration at step 14 alone leaves steps 1 and 29 with the coarse pair's gm
        change, the pedestal change and the drift, about 0.88 LSB in all.

@@ -29,72 +29,86 @@ is logic on VDDL, 1.08 to 1.32 V. The junction range is -40 to 85 C.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of kit devices, with
-junction areas and estimated wire loads) or from the model, as its row says. No block is
-laid out yet, so no figure comes from an extracted layout. Every transistor bench that the
-specification judges after calibration (column, seam, boundary) first characterises the
-column's own devices at its corner and seed, runs the trim search on the model, and then
-converts on transistors at the code found.
+The figures below come from one run of `.ci/run` (which runs `make test`, and with it
+`signoff run` on `signoff/comparator.toml`, `signoff/trim_dac.toml` and
+`signoff/column.toml`) on a clean clone of commit `5529484`, on 2026-12-21, with an empty home
+folder. The column's benches simulate the comparator from its extracted layout and the other
+blocks from their schematics (hand-written SPICE of kit devices, with junction areas and the
+estimated loads of the routes between blocks); "extracted" below marks a figure that comes
+from the drawn comparator in this way. The trim DAC's and the comparator's own rows are on
+their extracted layouts alone. Every transistor bench that the specification judges after
+calibration (column, seam, boundary) first characterises the column's own devices at its
+corner and seed, runs the trim search on the model, and then converts on transistors at the
+code found. The worst value over the corners (tt, slow_cold, fast_hot) is given unless a row
+names one corner, and the boundary rows cover the five seeds of the mismatch set at each
+corner. "Own" rows are the project's own limits, not the specification's.
 
-All figures in this table come from one run of `.ci/run` (which runs `make test`, and with
-it `signoff run signoff/column.toml`) on a clean clone of commit `03b880f`, on 2026-12-20.
-The worst value over the corners (tt, slow_cold, fast_hot) is given unless a row names one
-corner, and the boundary rows cover the five seeds of the mismatch set at each corner.
-"Own" rows are the project's own limits, not the specification's.
+| Row | Limit | Result | Where | View | Status |
+|---|---|---|---|---|---|
+| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 1.625 LSB | tt | extracted | met, at the calibrated code |
+| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 2.375 LSB | fast_hot | extracted | met |
+| Midscale against the 5% to 95% line, typical | 1.5 LSB | 0.875 LSB | tt | extracted | met |
+| Midscale, every corner | 3 LSB | 1.625 LSB | fast_hot | extracted | met |
+| Boundary step error after calibration (`boundary_error`) | 0.5 LSB | 0.332 LSB | tt, seed 2 | extracted | met at every corner and seed |
+| Boundary step error before trim (`boundary_untrimmed`, reported) | 0.5 LSB, stretch | 0.807 LSB | tt, seed 2 | extracted | reported, gates nothing |
+| Model against transistors (`model_agreement`) | 0.25 LSB | 0.174 LSB | fast_hot, seed 2 | model and extracted | met, but at the mid code the model is fitted on the same holds (see Model) |
+| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 121.8 uV rms | slow_cold, 85 C | extracted | met (an estimate from .noise) |
+| Comparator noise, stretch | 150 uV rms | 121.8 uV rms | slow_cold, 85 C | extracted | met |
+| Comparator delay at the fine slope | 60 ns | 43.9 ns | fast_hot, 85 C | extracted | met |
+| Analog column power, typical | 270 uW | 265.7 uW | tt, at the calibrated code | extracted | met |
+| DNL on the model | 0.8 LSB | not measured | | model | open: no linearity bench yet |
+| Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.74 V | fast_hot | extracted | met |
+| Code step across the step 14 decision (own) | 1 LSB | 1 LSB | every corner | extracted | met |
+| Code reversals across the step 14 decision (own) | 0 | 0 | every corner | extracted | met |
+| Sampler pedestal at the comparator trip (own) | 2 mV | 3.35 mV | fast_hot | extracted | missed, at step 0 |
+| Sampler pedestal change over the range (own) | 0.1% | 0.365% | fast_hot | extracted | missed |
+| Sampler pedestal change over one step (own) | 0.03 LSB | 3.98 LSB | fast_hot | extracted | missed, between steps 0 and 1 |
+| Held level's drift over the fine phase (own) | 0.05 LSB | 0.061 LSB | tt | extracted | missed |
+| Sampler on resistance (own) | 10 kOhm | 8.11 kOhm | slow_cold | extracted | met |
+| Sampler gate-oxide voltage (own) | 2.5 V | 2.46 V | fast_hot | extracted | met |
+| Fine range left by a late coarse decision (own) | 12 mV at least | 14.13 mV | fast_hot | extracted | met |
+| Fine tail at trim code 0 over nominal (own) | 0.75 at most | 0.747 | slow_cold | schematic | met |
+| Fine tail at trim code 63 over nominal (own) | 1.25 at least | 1.252 | slow_cold | schematic | met |
+| Non-monotonic trim codes (own) | 0 | 0 | every corner | schematic | met |
+| Coarse pair's gm over 0.5 to 1.5 V (own, `comparator_gm`) | 0.3% | 1.48% | fast_hot | extracted comparator alone | missed |
+| Trim DAC tail steps that do not rise (own, `trim_monotonic` of the drawn DAC) | 0 | 0 | every corner and seed | extracted trim DAC alone | met |
+| DRC and LVS of the comparator and the trim DAC | clean, matched | clean, matched | | layout | met |
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 1.375 LSB | tt | met, at the calibrated code |
-| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 2.625 LSB | fast_hot | met |
-| Midscale against the 5% to 95% line, typical | 1.5 LSB | 1.0 LSB | tt | met |
-| Midscale, every corner | 3 LSB | 1.625 LSB | fast_hot | met |
-| Boundary step error after calibration (`boundary_error`) | 0.5 LSB | 1.12 LSB | slow_cold, seed 1 | missed, at step 1 (see below) |
-| Boundary step error before trim (`boundary_untrimmed`, reported) | 0.5 LSB, stretch | 1.04 LSB | slow_cold, seed 4 | reported, gates nothing |
-| Model against transistors (`model_agreement`) | 0.25 LSB | 0.18 LSB | fast_hot, seed 1 | met, but at the mid code the model is fitted on the same holds (see Model) |
-| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 117.4 uV rms | slow_cold, 85 C | met (an estimate from .noise) |
-| Comparator noise, stretch | 150 uV rms | 117.4 uV rms | slow_cold, 85 C | met |
-| Comparator delay at the fine slope | 60 ns | 38.0 ns | fast_hot, 85 C | met |
-| Analog column power, typical | 270 uW | 266.5 uW | tt, at the calibrated code | met |
-| DNL on the model | 0.8 LSB | not measured | | open: no linearity bench yet |
-| Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.74 V | fast_hot | met |
-| Code step across the step 14 decision (own) | 1 LSB | 1 LSB | every corner | met |
-| Code reversals across the step 14 decision (own) | 0 | 0 | every corner | met |
-| Sampler pedestal at the comparator trip (own) | 2 mV | 3.19 mV | fast_hot | missed |
-| Sampler pedestal change over the range (own) | 0.1% | 0.346% | fast_hot | missed |
-| Sampler pedestal change over one step (own) | 0.03 LSB | 3.80 LSB | fast_hot | missed, between steps 0 and 1 |
-| Held level's drift over the fine phase (own) | 0.05 LSB | 0.052 LSB | tt | missed |
-| Sampler on resistance (own) | 10 kOhm | 8.11 kOhm | slow_cold | met |
-| Sampler gate-oxide voltage (own) | 2.5 V | 2.46 V | fast_hot | met |
-| Fine range left by a late coarse decision (own) | 12 mV at least | 11.74 mV | slow_cold | missed |
-| Fine tail at trim code 0 over nominal (own) | 0.75 at most | 0.747 | slow_cold | met |
-| Fine tail at trim code 63 over nominal (own) | 1.25 at least | 1.252 | slow_cold | met |
-| Non-monotonic trim codes (own) | 0 | 0 | every corner | met |
+The planted circuit fault was caught by `trim_monotonic` in the column, and the planted layout
+fault by LVS in the trim DAC's configuration.
 
-Per seed, the boundary bench gave the following (worst of steps 14, 1 and 29, in LSB, and
-the trim code found):
+Per seed, the boundary bench gave the following (worst of steps 14, 1 and 29, in LSB, with
+the trim code found and the comparator's offset at its static trip):
 
 | Corner | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 |
 |---|---|---|---|---|---|
-| tt, after calibration | 0.91 (36) | 0.95 (36) | 0.68 (33) | 0.94 (33) | 0.58 (34) |
-| tt, at the mid code | 0.77 | 0.78 | 0.52 | 0.78 | 0.25 |
-| slow_cold, after calibration | 1.12 (36) | 1.12 (36) | 0.95 (33) | 1.04 (32) | 0.68 (33) |
-| slow_cold, at the mid code | 0.79 | 0.77 | 0.78 | 1.04 | 0.50 |
-| fast_hot, after calibration | 0.54 (35) | 0.77 (36) | 0.55 (33) | 0.55 (32) | 0.36 (33) |
-| fast_hot, at the mid code | 0.71 | 0.70 | 0.35 | 0.55 | 0.24 |
+| tt, after calibration | 0.20 (36) | 0.33 (37) | 0.14 (32) | 0.21 (34) | 0.21 (35) |
+| tt, at the mid code | 0.72 | 0.81 | 0.14 | 0.39 | 0.58 |
+| tt, offset in mV | -0.35 | -3.95 | -0.55 | -7.35 | -3.05 |
+| slow_cold, after calibration | 0.28 (36) | 0.25 (36) | 0.28 (32) | 0.30 (34) | 0.17 (34) |
+| slow_cold, at the mid code | 0.69 | 0.79 | 0.28 | 0.33 | 0.49 |
+| slow_cold, offset in mV | +0.25 | -3.85 | -0.25 | -6.85 | -2.65 |
+| fast_hot, after calibration | 0.22 (36) | 0.24 (36) | 0.13 (32) | 0.18 (33) | 0.24 (35) |
+| fast_hot, at the mid code | 0.68 | 0.69 | 0.13 | 0.36 | 0.54 |
+| fast_hot, offset in mV | -0.95 | -3.55 | -0.65 | -7.75 | -3.35 |
 
-The model agreed with the transistors within 0.07 to 0.18 LSB at every corner and seed, at
-the mid and at the found code.
+The model agreed with the transistors within 0.07 to 0.17 LSB at every corner and seed, at
+the mid and at the found code. Every code found lies at least 26 codes from either end of the
+trim range.
 
-After calibration steps 14 and 29 hold within 0.16 LSB everywhere. Step 1 carries the miss:
-the held levels at steps 1 and 2 differ by 0.4 to 0.9 mV near 0.56 V, where only the switch
-NMOS conducts, and a calibration at step 14 cannot see it. The model tracks it, because it
-takes the held level at each measured step from the characterisation.
+Step 1 is the worst step at every corner and seed. It carried the miss of the first
+calibrated run (up to 1.12 LSB), because at the hold at step 2 the pixel lies 46 mV below the
+held level and the coarse pixel device went into triode at 200 kOhm of bridge. With the
+100 kOhm bridge and 20 ns for each coarse decision it now reads -0.13 to -0.33 LSB (see
+`doc/design_review.rst`, S1 and T1 to T7).
 
-The controller's self-checking bench, its reset test and its OpenROAD flow do not exist yet,
-so their rows are open as well. Rows that are not met, and parts that are not built, are
-listed with their reasons in `signoff/pending`, which every CI run prints. The model's own
-tests (`make test-model`) list three misses at comparator offsets of 10 and 12 mV in
-`tests/model/misses.txt`.
+The sampler's pedestal rows miss at step 0, which is held 25 ns after the previous release
+while the drive rail still recovers, and the held level's drift misses at tt. The drawn
+comparator's gm changes by 0.8 to 1.5% over the range against 0.3%. The controller's
+self-checking bench, its reset test and its OpenROAD flow do not exist yet. Rows that are not
+met, and parts that are not built, are listed with their reasons in `signoff/pending`, which
+every CI run prints. The model's own tests (`make test-model`) list two misses at a comparator
+offset of -12 mV in `tests/model/misses.txt`.
 
 ## Getting started
 
@@ -130,33 +144,40 @@ make test
 ```
 
 `.ci/run` installs the packages it needs and calls `make test`. The clean-clone run of the
-results above took 1540 s of wall time and 172 core-minutes of CPU (user and system) on an
+results above took 1748 s of wall time and 196 core-minutes of CPU (user and system) on an
 8-core machine, with an empty home folder. That is more than the project's aim of about 150
-core-minutes, which keeps CI inside two hours on a machine with 2 cores, and it is listed in
-`signoff/pending`. A second clean-clone run, on commit `1ab7358` (documents only after
-`03b880f`), gave identical figures in 1376 s and 153 core-minutes. Each bench's share, from the same run, in core-minutes over all of its
-corners and seeds:
+core-minutes, and it is listed in `signoff/pending`. On a machine with 2 cores the run would
+take about 100 minutes, inside CI's two hours. The drawn comparator, simulated from its
+extraction, made the column's transients about a third slower than the schematic did. Each
+bench's share in core-minutes over all of its corners and seeds, summed from the start and end
+times of its decks in the same run (the boundary bench's searches on the model, about a minute
+a run, come on top):
 
 | Bench | Runs | CPU |
 |---|---|---|
-| boundary | 15 (3 corners x 5 seeds) | 66.8 |
-| column | 3 | 34.9 |
-| seam | 3 | 30.7 |
-| decision | 3 | 22.2 |
-| sampler | 3 | 11.4 |
-| delay | 6 (3 corners x 2 temperatures) | 2.1 |
-| trim | 3 | 1.1 |
-| noise | 6 (3 corners x 2 temperatures) | 0.5 |
+| boundary | 15 (3 corners x 5 seeds) | 79 |
+| column | 3 | 41 |
+| seam | 3 | 29 |
+| decision | 3 | 18 |
+| sampler | 3 | 12 |
+| delay | 6 (3 corners x 2 temperatures) | 3 |
+| trim | 3 | 1 |
+| noise | 6 (3 corners x 2 temperatures) | below 1 |
 
-The measurement and model tests, the build and the planted fault take the rest.
+The measurement and model tests, the build, the drawn blocks' configurations (DRC, LVS,
+extraction and their own benches, about 7 core-minutes) and the planted faults take the rest.
 
 The longer sweeps are make targets outside CI, and each writes its results, misses too, to
 `doc/`. `make crossed-corners` runs each block's shortest bench at the crossed corners of
-`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on 2026-12-20 found the column
-converting a CDS of 500 for an ideal 500 at all eight crossings, with noise, delay and the
-trim range inside their rows, and four misses that are listed in `signoff/pending`: the
-sampler's gate oxide at 3.6 V and -40 C (2.59 and 2.70 V against 2.5 V), its drift at three
-crossings, and the decision margin at three. `make boundary-seeds` runs the boundary
+`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on 2026-12-20, before the change of
+the conversion timing, found the column converting a CDS of 500 for an ideal 500 at all eight
+crossings, with noise, delay and the trim range inside their rows, and misses of the sampler's
+gate oxide at 3.6 V and -40 C (2.59 and 2.70 V against 2.5 V), of its drift at three crossings,
+and of the decision margin at three. The decision bench alone was run again at the eight
+crossings on the new timing, on the schematic of commit `f14da19` on 2026-12-21
+(`signoff sim sweeps/crossed.toml decision --corner ...`), and left 14.6 to 18.5 mV of fine
+range everywhere, so that miss is closed; the sampler's misses are listed in
+`signoff/pending`. `make boundary-seeds` runs the boundary
 bench over 30 seeds at each corner (`doc/boundary_seeds.md`); it has not been run yet.
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
@@ -355,6 +376,14 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 The measurement code (`measure/`, `scripts/*_figures.tcl`) has its own tests in
 `tests/measure/`, on synthetic waveforms and codes with known answers, and the model and
 the search have theirs in `tests/model/`. `tests/suite.tcl` runs each suite.
+
+Two planted faults are patches that the sign-off applies to a copy of the project
+(`tests/faults/`), and each must turn a passing check into a failing one:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `trim_msb_on_bit4` (circuit) | the upper half of the trim DAC's MSB group wired to the bit 4 switch, in the schematic and, as drawn to it, in the layout script | `trim_monotonic` in the column's configuration |
+| `trim_unit_in_wrong_group` (layout) | one MSB unit typed as a bit 4 unit in the layout's placement table | LVS in the trim DAC's configuration |
 
 `oxide_v` is the largest of |Vgs|, |Vgd| and |Vgb| of every sg13_hv device in the column
 over the whole CDS run. The kit rates sg13_hv gate oxide at 3.3 V and its models do not flag
