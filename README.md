@@ -127,11 +127,11 @@ make convert PIXEL=0.8
 
 It characterises the column, runs the trim search on the model, and then converts a reset
 level of 1.470 V and the signal level `PIXEL` (0.970 V if you leave it out) at the code found,
-with the controller co-simulated in ngspice. It prints the two codes, the CDS code and the
-trim code. A run on commit `03b880f` printed:
+with the controller co-simulated in ngspice. It prints the two codes, the CDS code, the
+trim code and the search's out-of-range flag. A run on commit `5529484` printed:
 
 ```
-convert tt signal=0.8: reset_code=970, signal_code=301, cds_code=669, trim_code=35
+convert tt signal=0.8: reset_code=970, signal_code=300, cds_code=670, trim_code=34, cal_error=0
 ```
 
 The ideal CDS code is 670, because one code is 1.00 mV at the input. `CORNER=slow_cold` or
