@@ -70,7 +70,7 @@ boundary-seeds: all
 			--out build/seeds/$$corner > build/seeds/$$corner.log 2>&1; \
 		tail -n 5 build/seeds/$$corner.log; \
 	done
-	$(TCLSH) scripts/seed_table.tcl doc/boundary_seeds.md "make boundary-seeds" \
+	$(TCLSH) scripts/seed_table.tcl doc/boundary_seeds.md "make boundary-seeds SEED_CORNERS='$(SEED_CORNERS)'" \
 		$(addprefix build/seeds/,$(SEED_CORNERS))
 
 # Run each block's shortest bench once at the crossed corners, outside CI,

@@ -178,7 +178,11 @@ crossings on the new timing, on the schematic of commit `f14da19` on 2026-12-21
 (`signoff sim sweeps/crossed.toml decision --corner ...`), and left 14.6 to 18.5 mV of fine
 range everywhere, so that miss is closed; the sampler's misses are listed in
 `signoff/pending`. `make boundary-seeds` runs the boundary
-bench over 30 seeds at each corner (`doc/boundary_seeds.md`); it has not been run yet.
+bench over 30 seeds at each corner (`doc/boundary_seeds.md`). It was run at tt alone on
+2026-12-21, with the same design as the results above: 28 of 30 seeds met the 0.5 LSB row
+(0.11 to 0.46 LSB), seed 9 ended at 0.72 LSB with a comparator offset of -14.6 mV, and seed 11
+(+12.0 mV) stopped in the characterisation. Both offsets lie outside the -10 to +9 mV that the
+calibration level serves. slow_cold and fast_hot were not run.
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works
