@@ -147,7 +147,9 @@ make test
 results above took 1748 s of wall time and 196 core-minutes of CPU (user and system) on an
 8-core machine, with an empty home folder. That is more than the project's aim of about 150
 core-minutes, and it is listed in `signoff/pending`. On a machine with 2 cores the run would
-take about 100 minutes, inside CI's two hours. The drawn comparator, simulated from its
+take about 100 minutes, inside CI's two hours. A second clean-clone run, on commit `5cde04e`
+(documents, the pending list and the seed-table writer changed after `5529484`), gave identical
+figures in 1681 s and 184 core-minutes. The drawn comparator, simulated from its
 extraction, made the column's transients about a third slower than the schematic did. Each
 bench's share in core-minutes over all of its corners and seeds, summed from the start and end
 times of its decks in the same run (the boundary bench's searches on the model, about a minute
