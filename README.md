@@ -227,7 +227,8 @@ The switch NMOS has its bulk on VSS, and its gate must never be more than 2.5 V 
 channel or bulk. Its gate therefore swings between 0 and a local drive rail of 2.25 to
 2.28 V at every corner, not up to VDDA. The rail is a PMOS source follower whose gate sits
 at half VDDA on four diodes, fed by one pbias unit (5 uA) with a 0.5 pF reservoir, and it
-recovers within 65 to 116 ns of each transition, long before the fine phase. The switch and
+recovers within 64 to 132 ns of each transition (sampler bench, CI run of commit
+`5529484`), long before the fine phase. The switch and
 dummy PMOS wells sit on the rail. The shifter from VDDL has NMOS cascodes on vmid.
 
 ### Layout

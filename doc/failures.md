@@ -275,6 +275,16 @@ one nested dc sweep with a servo on out1, 64 s for 64 codes and 9 residues at tt
 
 ## Benches
 
+**Characterisation servo at its limit.** With the 100 kOhm bridge the fine table's point at
+trim code 0 and a 56 mV residue needed 76 mV of fine input at tt, seed 1, beyond the servo's
+80 mV tanh reach less its margin, and the characterisation stopped. The servo now reaches
+100 mV.
+
+**Model bench waiting forever.** After the timing change the model's boundary bench set each
+pixel level 4 ns before a conversion's first edge, which by then lay in the past, and Icarus
+took the negative delay as a huge one, so the model tests hung. The level is now set 1 ns after
+the edge, as in the transistor benches.
+
 **Forced hold at k + 1 outside the fine range.** With the drawn comparator the boundary bench's
 offsets ran from -7.8 to +0.3 mV, and at -7.4 mV (tt, seed 4) and -7.8 mV (fast_hot, seed 4)
 the hold at step 15 of a pixel 14 mV below step 14 left about 53 mV of residue, beyond the
