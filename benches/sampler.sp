@@ -4,7 +4,6 @@
 
 * conversion timing, as the controller spaces it
 .param period=25n
-.param ramp_delay=5n
 .param first=250n
 .param span={96*period}
 .param tend={first + 9*span}
@@ -12,6 +11,9 @@
 .csparam span={span}
 .csparam period={period}
 .csparam tend={tend}
+
+* staircase and fine ramp, with ramp_delay
+.include benches/ramp_functions.inc
 .csparam ramp_delay={ramp_delay}
 
 * Held step of each conversion. Conversions 2, 5 and 8 measure the drift, the
@@ -63,10 +65,6 @@ vbt4 bt4 0 {vddl}
 
 * Ramps through their 1 kOhm source impedance, as in the column benches. The
 * staircase has a source of its own in series for the on resistance sweep.
-* Both ramps step ramp_delay after the rising clock edge.
-.func cycle(t) {(t - ramp_delay)/period - 96*floor((t - ramp_delay)/span)}
-.func stair(c) {c < 1 ? 31*(1 - min(1, c/0.02)) : min(31, floor(c) - 1 + min(1, (c - floor(c))/0.02))}
-.func fall(c) {c < 0.02 ? -0.05472*(1 - c/0.02) : (c < 32 ? 0 : 0.008*min(1, (c - 32)/0.02) - 0.00098*(c - 32))}
 bcoarse stair_source 0 v = 0.53 + 0.032*stair(cycle(max(time - first, 0)))
 vsweep coarse_source stair_source 0
 rcoarse coarse_source ramp_coarse 1k

@@ -197,9 +197,9 @@ proc ::measure::characterise::holds {plan times comp hold table code} {
 
 # Overdrive that a coarse decision needs within 12.5 ns
 # The comparator is taken to decide after 12.5 ns times decision over
-# overdrive, the law that the model uses. In each pair's upper conversion the staircase passes the pixel
-# at step k, or at k + 1 when comp has not risen within step k; the mean of
-# those estimates is returned. It is rough, because at k + 1 the comparator
+# overdrive, the law that the model uses. In each pair's upper conversion
+# the staircase passes the pixel at step k, or at k + 1 when comp has not
+# risen within step k; the mean of those estimates is returned. It is rough, because at k + 1 the comparator
 # has already moved during step k, and it serves only normal conversions.
 proc ::measure::characterise::decision_mv {plan times comp rise_offset_mv} {
     variable decision_time
