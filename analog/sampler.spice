@@ -2,25 +2,27 @@
 
 .subckt sampler vdda vss vddl ramp_coarse hold_l hold vmid pbias
 
-* Gate-drive rail near 2.27 V at every corner, from a PMOS source follower on
+* Gate-drive rail near 2.28 V at every corner, from a PMOS source follower on
 * half VDDA. The switch NMOS has its bulk on vss, so no gate may rise above
 * 2.5 V. The follower's Vsg falls as VDDA rises at the corners, which keeps the
-* rail flat. Each transition draws about 125 fC from the rail, and the held
-* level follows the rail through the NMOS dummy, so the rail must settle
-* quickly. The first fine sample comes 50 ns after a hold at step 30.
-xrail_source drive_rail pbias vdda vdda sg13_hv_pmos w=8u l=2u                ; one pbias unit, 5 uA returns a transition's charge in about 25 ns
-xrail_follower vss rail_gate drive_rail drive_rail sg13_hv_pmos w=40u l=0.5u  ; rated length, wide for a low Vsg and a high gm at 5 uA
-xrail_reservoir drive_rail vss cap_cmim w=18u l=18u                           ; 0.5 pF, a 0.2 V droop that the follower brings back to 1 mV within about 100 ns
+* rail flat. The release draws about 140 fC from the rail and step 0 is held
+* 25 ns later, and the held level follows the rail at the hold by about
+* 0.045 mV a mV, so the source is sized to return that charge before step 0's
+* hold. The first fine sample comes 50 ns after a hold at step 30.
+xrail_source drive_rail pbias vdda vdda sg13_hv_pmos w=10u l=2u               ; 1.25 pbias units, 6.25 uA returns the release's charge in about 22 ns
+xrail_follower vss rail_gate drive_rail drive_rail sg13_hv_pmos w=40u l=0.5u  ; rated length, wide for a low Vsg and a high gm at 6.25 uA
+xrail_reservoir drive_rail vss cap_cmim w=18u l=18u                           ; 0.5 pF, a 0.2 V droop that the follower brings back to 1 mV within about 40 ns
 
-* Follower gate at half VDDA. Four diodes in moderate inversion return the
-* gate within about 50 ns after the rail's droop couples into it through the
-* follower's well. A long-channel divider in strong inversion took over a
-* microsecond and moved the rail through the fine phase.
+* Follower gate at half VDDA. The rail's droop and recovery couple into the
+* gate through the follower's channel, more on the way back up, so a small
+* gate capacitor was left about 4 mV high for 100 ns after each hold, and the
+* rail and held level followed it through the fine phase. The 2 pF capacitor
+* keeps that step below 1 mV, and four diodes in moderate inversion return it.
 xgate_top vdda gate_upper gate_upper vdda sg13_hv_pmos w=8u l=2u              ; PMOS unit, about 0.8 V and 1.6 uA at tt
 xgate_upper gate_upper rail_gate rail_gate gate_upper sg13_hv_pmos w=8u l=2u  ; same as the top diode
 xgate_lower rail_gate gate_lower gate_lower rail_gate sg13_hv_pmos w=8u l=2u  ; same as the top diode
 xgate_bottom gate_lower vss vss gate_lower sg13_hv_pmos w=8u l=2u             ; same as the top diode
-xgate_cap rail_gate vss cap_cmim w=18u l=18u                                 ; 0.5 pF against the follower's gate coupling
+xgate_cap rail_gate vss cap_cmim w=36u l=36u                                 ; 2 pF, so the follower's gate coupling moves the gate by 3 mV instead of 13
 
 * input complement
 xinput_p hold_b hold_l vddl vddl sg13_lv_pmos w=0.84u l=0.13u  ; twice the NMOS for equal edges
