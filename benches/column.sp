@@ -56,7 +56,7 @@ rpixel pixel_source pix 2k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n $&tend 0 0.5n
+tran 0.1n $&tend 0 1n
 
 * write the plan
 echo "reset $&reset" > column_plan.txt

@@ -75,6 +75,8 @@ reset
 * The hold opens at the edge, and comp is read at the start of the fine
 * phase, 437 ns later, so only the static trip against the held level counts.
 * A DC sweep cannot be used, because it does not hold the staircase's time.
+* Each bisection here and below stops at 0.1 mV, well inside the margin's
+* slack, because every step costs a transient.
 let bound_level = level + 0.015
 set above = "$&bound_level"
 let bound_level = level - 0.015
@@ -94,7 +96,7 @@ if sample < $threshold
   quit 1
 end
 let gap = $above - $below
-while gap > 20u
+while gap > 100u
   let pixel = ($above + $below)/2
   set pixel = "$&pixel"
   alter vpixel dc = $pixel
@@ -140,7 +142,7 @@ if sample < $threshold
   quit 1
 end
 let gap = $above - $below
-while gap > 20u
+while gap > 100u
   let pixel = ($above + $below)/2
   set pixel = "$&pixel"
   alter vpixel dc = $pixel
@@ -189,7 +191,7 @@ if sample > $threshold
   quit 1
 end
 let gap = $missed - $seen
-while gap > 20u
+while gap > 100u
   let pixel = ($seen + $missed)/2
   set pixel = "$&pixel"
   alter vpixel dc = $pixel

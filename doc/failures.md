@@ -224,7 +224,9 @@ calibration sums alike.
 **XSPICE time behind vtime.** d_cosim printed "XSPICE time is behind vtime" up to 1,128 times
 when the transient's largest step was forced to 50 ps, and once when a logic input edge fell
 exactly on a clock breakpoint. The codes were unchanged. The benches keep logic input edges
-off the clock edges and let ngspice choose its step, with 0.5 ns as the largest.
+off the clock edges and let ngspice choose its step, with 0.5 ns as the largest (1 ns in the
+column and seam benches since 2026-12-21, which gave the same codes and figures at tt and no such
+message).
 
 **CDS code of 670 read as 414.** With cal_busy and dither added, the wrapper's output vector
 grew to 33 bits, and ngspice's vlnggen glue lost bit 32, which carried cds[9]. The wrapper's
