@@ -59,6 +59,9 @@ build/sampler_oxide.inc: scripts/oxide_probes.tcl benches/sampler.sp $(BLOCKS)
 convert: all
 	$(SIGNOFF) sim signoff/column.toml convert --corner $(CORNER) --at signal=$(PIXEL)
 
+# Cores for the sweeps below, for example SWEEP_CORES='-j 4' on a shared machine
+SWEEP_CORES ?=
+
 # Run the boundary bench over 30 seeds at each corner, outside CI, and record
 # every seed's figures, misses too, in doc/boundary_seeds.md
 SEED_COUNT ?= 30
@@ -66,7 +69,7 @@ SEED_CORNERS ?= tt slow_cold fast_hot
 boundary-seeds: all
 	mkdir -p build/seeds
 	for corner in $(SEED_CORNERS); do \
-		$(SIGNOFF) sim signoff/column.toml boundary --corner $$corner --samples $(SEED_COUNT) \
+		$(SIGNOFF) sim signoff/column.toml boundary --corner $$corner --samples $(SEED_COUNT) $(SWEEP_CORES) \
 			--out build/seeds/$$corner > build/seeds/$$corner.log 2>&1; \
 		tail -n 5 build/seeds/$$corner.log; \
 	done
@@ -80,7 +83,7 @@ CROSSED_BENCHES ?= sampler trim noise delay decision convert
 crossed-corners: all
 	mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do \
-		$(SIGNOFF) sim sweeps/crossed.toml $$bench --corner $(shell echo $(CROSSED_CORNERS) | tr ' ' ',') \
+		$(SIGNOFF) sim sweeps/crossed.toml $$bench --corner $(shell echo $(CROSSED_CORNERS) | tr ' ' ',') $(SWEEP_CORES) \
 			--out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; \
 		tail -n 3 build/crossed/$$bench.log; \
 	done
