@@ -96,6 +96,21 @@ drift rose to 0.345 LSB, and step 0 still sat 1.04 mV from step 1, so the change
 (sampler bench, nominal, all three corners). The step pedestal also misses at steps 14 and 15
 and 30 and 31 on its own, by 0.035 and 0.033 mV at tt.
 
+**Rail short at step 0 and a follower gate that rose after each hold.** The release draws about
+140 fC from the rail (118 fC in its first 4 ns), and the 5 uA source had returned only part of
+it 25 ns later, when step 0 is held. The drift at tt did not come mainly through the
+comparator's mirror node, as first thought. The rail's droop and recovery couple into the
+follower's gate through its channel, more on the way back up, so the 0.5 pF gate capacitor was
+left 2 to 4 mV high after each hold, and the rail and held level followed it through the fine
+phase. The source is now 1.25 pbias units (6.25 uA) and the gate capacitor 2 pF. Sampler bench,
+nominal, commit 4a056d2: pedestal 0.64, 0.41 and 1.58 mV, drift 0.003, 0.007 and 0.029 LSB at
+tt, slow_cold and fast_hot, so both rows are met. Step 0 still sits about 1.2 mV (tt) from
+step 1, because the rail is still about 31 mV short at its hold, so the step pedestal (0.68 to
+2.18 LSB) and the pedestal change at fast_hot (0.181%) still miss. The power row leaves no more
+current for the source (269.875 uW at tt against 270). A rail reference that does not follow
+VDDA, sized by operating point only, spread from 1.82 to 2.53 V over the corners and was not
+built.
+
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
 from the shifter node that falls first.
 
