@@ -14,7 +14,8 @@ BLOCKS := $(wildcard analog/*.spice)
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+EXTRACTIONS := layout/trim_dac_extract.tcl
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out $(EXTRACTIONS),$(wildcard layout/*.tcl)))
 
 .PHONY: all cosim probes layout pictures convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
 
@@ -24,7 +25,7 @@ cosim: $(COSIM_LIB)
 
 probes: $(OXIDE_PROBES)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/trim_dac_merged.spice
 
 # Draw the documentation's pictures of the drawn blocks, outside CI
 pictures: layout
@@ -34,6 +35,11 @@ pictures: layout
 # Draw one block from its Magic script, which writes build/layout/NAME.gds
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -f $@
+
+# Extract the trim DAC with its parallel fingers merged, for the column
+build/layout/trim_dac_merged.spice: layout/trim_dac_extract.tcl build/layout/trim_dac.gds analog/trim_dac.spice
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -f $@
 
