@@ -249,10 +249,15 @@ and simulates its own bench on the extracted netlist at tt, slow_cold and fast_h
 ![Trim DAC layout](doc/trim_dac_layout.png)
 
 The pictures are drawn from the GDS by `scripts/layout_picture.tcl` (`make pictures`). The
-column simulates the comparator from its extracted layout. It simulates the trim DAC from its
-schematic, because Magic extracts each of the DAC's 262 fingers as a device of its own and
-the column's transients then ran about three times slower. The DAC's own configuration signs
-off its extracted tail.
+column simulates the comparator from the extraction that signoff makes. It simulates the trim
+DAC from the project's own extraction, `layout/trim_dac_extract.tcl` (run by `make layout`),
+because signoff's extraction gives each of the DAC's 262 fingers as a device of its own and the
+column's transients then ran about three times slower. The script extracts the drawn DAC with
+Magic and its capacitance, merges each group of parallel fingers into one device whose width,
+fingers and junctions are the group's sum, and writes 19 devices. Summed width keeps each
+group's threshold mismatch at its area, while its width and length mismatch is drawn once for
+the group. signoff matches this netlist with the schematic, and the DAC's own configuration
+signs off signoff's own extraction of its tail over every code.
 
 ### Controller ports
 

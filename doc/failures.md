@@ -223,8 +223,17 @@ out1 drops between the wells onto the mirror, for 7.8 fF.
 **Extracted trim DAC three times slower.** Magic extracts every finger of the DAC as its own
 device, 262 against 79 in the schematic, also when the diode and switches are drawn as
 multi-finger devices, and the column's transients ran about three times slower on it. The
-column simulates the DAC's schematic, and the DAC's own configuration signs off its extracted
-tail.
+column now simulates the project's own extraction (layout/trim_dac_extract.tcl), in which each
+group of parallel fingers is one device of summed width: 19 devices, and a boundary run at tt
+took about 0.6 of the schematic's CPU time with the same figures.
+
+**Merged extraction's labels on vias.** The labels that name the DAC's inner nets first sat on
+via centres, and Magic moved each onto Via2. They now sit on the Metal3 trunks between vias.
+
+**Merged extraction with pre_layout at 1.** Magic leaves the kit's pre_layout at its default of
+1, which adds the schematic's overlap estimates on top of the extraction and shortened the PMOS
+fold and fixed units by 0.1 um. The script sets pre_layout=0 on every device, as signoff's own
+extraction does.
 
 ## Controller co-simulation
 
