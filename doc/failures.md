@@ -224,8 +224,10 @@ out1 drops between the wells onto the mirror, for 7.8 fF.
 device, 262 against 79 in the schematic, also when the diode and switches are drawn as
 multi-finger devices, and the column's transients ran about three times slower on it. The
 column now simulates the project's own extraction (layout/trim_dac_extract.tcl), in which each
-group of parallel fingers is one device of summed width: 19 devices, and a boundary run at tt
-took about 0.6 of the schematic's CPU time with the same figures.
+group of parallel fingers is one device of summed width: 19 devices. The nominal boundary run
+at tt took 229 s of CPU against the schematic's 343 s, with boundary errors of 0.147 against
+0.159 LSB after calibration and 0.420 against 0.422 LSB at the mid code (commit b771372 against
+e7ad6e2).
 
 **Merged extraction's labels on vias.** The labels that name the DAC's inner nets first sat on
 via centres, and Magic moved each onto Via2. They now sit on the Metal3 trunks between vias.
