@@ -12,15 +12,15 @@
 .param span={96*period}
 .param tend={first + conversions*span + 3*period}
 
-* Three boundaries, each with the pixel 14 mV below step k and the hold
-* forced at k and k+1. The middle one comes first, so that a run of two
-* conversions serves the calibration alone.
+* Three boundaries, each with the pixel below step k by the driver's
+* below and the hold forced at k and k+1. The middle one comes first, so
+* that a run of two conversions serves the calibration alone.
 .param step_bottom=1
 .param step_middle=14
 .param step_top=29
-.param level_bottom={0.53 + 0.032*step_bottom - 0.014}
-.param level_middle={0.53 + 0.032*step_middle - 0.014}
-.param level_top={0.53 + 0.032*step_top - 0.014}
+.param level_bottom={0.53 + 0.032*step_bottom - below}
+.param level_middle={0.53 + 0.032*step_middle - below}
+.param level_top={0.53 + 0.032*step_top - below}
 .csparam step_bottom={step_bottom}
 .csparam step_middle={step_middle}
 .csparam step_top={step_top}
@@ -97,8 +97,8 @@ vpixel pixel_source 0 dc {level_middle} ac 1 pwl(
 + {first + 4*span + 1n} {level_bottom} {first + 4*span + 3n} {level_top}
 + )
 * The control shifts the pixel by the comparator's own offset before the
-* forced holds, so that the residues sit 14 and 46 mV above the comparator's
-* trip whatever its offset.
+* forced holds, so that the residues sit below and below + 32 mV above the
+* comparator's trip whatever its offset.
 vpixel_shift pixel_shifted pixel_source 0
 rpixel pixel_shifted pix 2k noisy=0
 

@@ -235,9 +235,13 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        8 mV below step 14 instead of 14 mV, the model and the transistors differed by
        0.67 LSB on the first comparator.
      - major
-     - Not yet fixed. The agreement at the calibrated code does test the fine table.
-       Fitting on one set of holds and comparing on another is the fix.
-     - Pending (``model_fit_independence``).
+     - The characterisation places the pixel 8 mV below each step, and the model is
+       fitted there. The calibrated run places it 14 mV below, and ``agreement_lsb``
+       compares the model with the transistors on those holds alone. The fitted holds'
+       comparison is printed as ``fit_agreement_lsb``.
+     - Boundary bench at tt, nominal (commit of this change): agreement 0.155 LSB on the
+       calibrated holds and 0.120 LSB on the fitted ones; the model tests search-3
+       check the second placement.
    * - K5
      - The calibrated boundary, column and seam benches took about 151 core-minutes at
        three corners on the first measurement, over the budget with the rest of CI.

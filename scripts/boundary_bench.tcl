@@ -14,13 +14,14 @@ set offset_tolerance 1e-6
     set static [dict get $characterised static]
     set untrimmed [dict get $characterised untrimmed]
 
-    # Search on the model, then hold at the code it found. The transistor
-    # holds move the pixel by the comparator's offset, so the model's move too.
-    set below_mv [expr {14.0 + [dict get $static rise_offset_v] * 1000.0}]
-    set search [::calibration::search $folder [dict get $characterised parameters] $below_mv]
+    # Search on the model, then hold at the code it found, with the pixel
+    # placed apart from the fitted holds. The transistor holds move the pixel
+    # by the comparator's offset, so the model's move too.
+    set offset_mv [expr {[dict get $static rise_offset_v] * 1000.0}]
+    set search [::calibration::search $folder [dict get $characterised parameters] $offset_mv]
     set found [dict get $search code]
     set calibrated_folder [file join $folder calibrated]
-    ::calibration::boundary_deck $calibrated_folder $found 0 6
+    ::calibration::boundary_deck $calibrated_folder $found 0 6 $::calibration::check_below_mv
 
     # Show that both simulations drew the same mismatch
     set check [::measure::characterise::read_static [file join $calibrated_folder static.txt] {rise_offset_v}]
@@ -35,15 +36,17 @@ set offset_tolerance 1e-6
     set calibrated [::measure::trips::pairs $plan [dict get $columns time] [dict get $columns comp]]
     ::calibration::report_pairs "trim code $found" $calibrated
 
-    # Compare the model with the transistors at both codes
-    set agreement 0.0
+    # Compare the model with the transistors. The calibrated holds were not
+    # fitted, so they give the agreement; the fitted holds at the mid code
+    # show the fit alone.
+    set agreement [dict create mid 0.0 found 0.0]
     foreach {name pairs} [list mid $untrimmed found $calibrated] {
         foreach pair $pairs {
             set step [dict get $pair step]
             set model [dict get $search errors $name $step]
             ::calibration::progress [format "%s code, step %d: model %+.3f LSB, transistors %+.3f LSB" \
                                          $name $step $model [dict get $pair error]]
-            set agreement [expr {max($agreement, abs($model - [dict get $pair error]))}]
+            dict set agreement $name [expr {max([dict get $agreement $name], abs($model - [dict get $pair error]))}]
         }
     }
 
@@ -54,7 +57,8 @@ set offset_tolerance 1e-6
                                  $calibrated_worst $found $untrimmed_worst]
     ::measure::post::figure error_lsb [expr {abs($calibrated_worst)}]
     ::measure::post::figure untrimmed_lsb [expr {abs($untrimmed_worst)}]
-    ::measure::post::figure agreement_lsb $agreement
+    ::measure::post::figure agreement_lsb [dict get $agreement found]
+    ::measure::post::figure fit_agreement_lsb [dict get $agreement mid]
     ::measure::post::figure trim_code $found %d
     ::measure::post::figure cal_error [dict get $search failed] %d
     ::measure::post::figure offset_mv [expr {$first * 1000.0}]

@@ -1,7 +1,7 @@
 # Trim search on the column model
 #
 # Usage: tclsh scripts/calibrate.tcl --parameters FILE --level MV --seed N
-#            --noise on|off --run FOLDER [--pairs N] [--below MV]
+#            --noise on|off --run FOLDER [--pairs N] [--below MV] [--below-mid MV]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach library {plan wrdata trips} {
@@ -35,6 +35,7 @@ proc ::calibrate::options {arguments} {
             --run { dict set options run [file normalize $value] }
             --pairs { dict set options pairs $value }
             --below { dict set options below $value }
+            --below-mid { dict set options below_mid $value }
             default { error "unknown option $name" }
         }
     }
@@ -46,8 +47,13 @@ proc ::calibrate::options {arguments} {
     if {![string is double -strict [dict get $options level]]} {
         error "--level [dict get $options level] is not a number in mV"
     }
-    if {![string is double -strict [dict get $options below]]} {
-        error "--below [dict get $options below] is not a number in mV"
+    if {![dict exists $options below_mid]} {
+        dict set options below_mid [dict get $options below]
+    }
+    foreach name {below below_mid} {
+        if {![string is double -strict [dict get $options $name]]} {
+            error "--[string map {_ -} $name] [dict get $options $name] is not a number in mV"
+        }
     }
     if {![string is digit -strict [dict get $options seed]]} {
         error "--seed [dict get $options seed] is not a whole number"
@@ -147,12 +153,13 @@ proc ::calibrate::search {options} {
                 first_code $first_code first_held $first_held cycles $cycles seconds $seconds]
 }
 
-# Boundary errors at one trim code, without noise
-proc ::calibrate::boundary {options trim} {
+# Boundary errors at one trim code, without noise, with the pixel below_mv
+# below each step
+proc ::calibrate::boundary {options trim below_mv} {
     variable vvp
     set run [dict get $options run]
     run_tool $run [list $vvp -n boundary.vvp +parameters=[dict get $options parameters] \
-        +trim=$trim +below_mv=[dict get $options below] +noise=0]
+        +trim=$trim +below_mv=$below_mv +noise=0]
     set plan [::measure::trips::read_plan [file join $run boundary_plan.txt]]
     set columns [::measure::wrdata::read_columns [file join $run boundary_trips.txt] {time comp}]
     set pairs [::measure::trips::pairs $plan [dict get $columns time] [dict get $columns comp]]
@@ -207,9 +214,10 @@ proc ::calibrate::main {arguments} {
     puts "cycles = [dict get $search cycles]"
     puts [format "search_seconds = %.2f" [dict get $search seconds]]
 
-    progress "measuring the boundaries without noise, pixel [dict get $options below] mV below each step"
-    report_boundary found $found [boundary $options $found]
-    report_boundary mid $mid_trim [boundary $options $mid_trim]
+    progress [format "measuring the boundaries without noise, pixel %s mV below each step at the found code and %s mV at the mid code" \
+                  [dict get $options below] [dict get $options below_mid]]
+    report_boundary found $found [boundary $options $found [dict get $options below]]
+    report_boundary mid $mid_trim [boundary $options $mid_trim [dict get $options below_mid]]
 }
 
 if {[catch {::calibrate::main $argv} message]} {

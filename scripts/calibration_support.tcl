@@ -14,6 +14,12 @@ namespace eval ::calibration {
     # comparator sees it keeps both forced holds inside the fine range, so
     # the level sits at the middle of that window for a -1.5 mV offset.
     variable calibration_level_mv 967.0
+
+    # Pixel below each step k in the forced holds. The model is fitted on the
+    # characterisation's holds and compared with the calibrated run's, so the
+    # two place the pixel apart.
+    variable fit_below_mv 8.0
+    variable check_below_mv 14.0
 }
 
 proc ::calibration::progress {message} {
@@ -73,13 +79,15 @@ proc ::calibration::run_deck {folder title body} {
 }
 
 # Run the boundary deck at a trim code
-# characterise is 1 to add the static trips, fine table and noise, and
-# conversions is 2 for the middle pair alone or 6 for all three pairs.
-proc ::calibration::boundary_deck {folder code characterise conversions} {
+# characterise is 1 to add the static trips, fine table and noise,
+# conversions is 2 for the middle pair alone or 6 for all three pairs, and
+# below_mv places the pixel below each step k.
+proc ::calibration::boundary_deck {folder code characterise conversions below_mv} {
     global root
     set body [join [list \
         ".include [file join $root analog column.spice]" \
         ".param trim_code=$code" \
+        ".param below=[format %.4f [expr {$below_mv / 1000.0}]]" \
         ".param characterise=$characterise" \
         ".param conversions=$conversions" \
         ".include [file join $root benches boundary_circuit.inc]" \
@@ -107,8 +115,9 @@ proc ::calibration::report_pairs {label pairs} {
 # the mid code) and parameters (the parameter file's path).
 proc ::calibration::characterise {folder conversions} {
     variable mid_code
+    variable fit_below_mv
     set run [file join $folder characterise]
-    boundary_deck $run $mid_code 1 $conversions
+    boundary_deck $run $mid_code 1 $conversions $fit_below_mv
     set static [::measure::characterise::read_static [file join $run static.txt]]
     set table [::measure::characterise::read_fine_table [file join $run fine_table.txt]]
     lassign [forced_holds $run] plan columns
@@ -148,16 +157,21 @@ proc ::calibration::characterise {folder conversions} {
 # Run the trim search on the model
 # Returns a dict with the found code under code, and the model's boundary
 # errors at the found and the mid code, each a dict from step to error,
-# under errors. below_mv places the model's pixel below each step, as the
-# transistor holds place theirs.
-proc ::calibration::search {folder parameter_file {below_mv 14.0}} {
+# under errors. offset_mv moves the model's pixel as the transistor holds
+# move theirs: below the steps by check_below_mv at the found code and by
+# fit_below_mv at the mid code.
+proc ::calibration::search {folder parameter_file {offset_mv 0.0}} {
     global root
     variable calibration_level_mv
     variable mid_code
+    variable fit_below_mv
+    variable check_below_mv
     set run [file join $folder search]
     set command [list [info nameofexecutable] [file join $root scripts calibrate.tcl] \
                      --parameters $parameter_file --level $calibration_level_mv \
-                     --seed [seed] --noise on --run $run --below [format %.4f $below_mv]]
+                     --seed [seed] --noise on --run $run \
+                     --below [format %.4f [expr {$check_below_mv + $offset_mv}]] \
+                     --below-mid [format %.4f [expr {$fit_below_mv + $offset_mv}]]]
     progress "searching on the model in [file tail $run]"
     set failed [catch {exec {*}$command 2>@1} output]
     set channel [open [file join $folder search.log] w]

@@ -58,4 +58,20 @@ test search-2.pairs {64 pairs a pass sum 64 differences} -body {
     list [dict get $result found_trim] [expr {abs($sum - 64 * [::synthetic::span 32 {*}[linear 36.72]]) <= 2}]
 } -result [list [::synthetic::best_code {*}[linear 36.72]] 1]
 
+test search-3.below_mid_garbled {a garbled pixel placement for the mid code stops the driver} -body {
+    set parameters [::synthetic::write [file join $folder placement.txt] {*}[linear 36.72]]
+    set result [calibrate [list --parameters $parameters --level 964.0 --seed 1 --noise off \
+                               --run [file join $folder garbled_placement] --below-mid 8.O]]
+    list [dict get $result status] [string match {*--below-mid 8.O is not a number*} [dict get $result output]]
+} -result {1 1}
+
+test search-3.below_mid_apart {the mid code alone takes the second placement} -body {
+    # Place the mid code's pixel 40 mV below each step, so that its hold at
+    # k + 1 leaves the fine range and only its boundary fails
+    set parameters [::synthetic::write [file join $folder placement.txt] {*}[linear 36.72]]
+    set result [calibrate [list --parameters $parameters --level 964.0 --seed 1 --noise off \
+                               --run [file join $folder apart] --below 14 --below-mid 40]]
+    list [dict get $result status] [dict exists $result found_error_lsb] [dict exists $result mid_error_lsb]
+} -result {1 1 0}
+
 cleanupTests
