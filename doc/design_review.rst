@@ -239,7 +239,7 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        fitted there. The calibrated run places it 14 mV below, and ``agreement_lsb``
        compares the model with the transistors on those holds alone. The fitted holds'
        comparison is printed as ``fit_agreement_lsb``.
-     - Boundary bench at tt, nominal (commit of this change): agreement 0.155 LSB on the
+     - Boundary bench at tt, nominal, commit a5aa36a: agreement 0.155 LSB on the
        calibrated holds and 0.120 LSB on the fitted ones; the model tests search-3
        check the second placement.
    * - K5
