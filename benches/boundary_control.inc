@@ -41,18 +41,24 @@ if characterise > 0
   let servo_error = v(xcol.out1) - v(target)
   let worst_error = vecmax(abs(servo_error))
 
-  * A point where Newton gave up can fall back to gmin stepping and land on a
-  * false state with the servo at its limit (slow_cold, seed 5, code 3). Sweep
-  * again with more iterations a point only then, because it costs about four
-  * times as long.
+  * A point where Newton gave up can fall back to gmin stepping and land off
+  * the solution with the servo at its limit (slow_cold, seed 5, code 3;
+  * slow_hot). Only then sweep again, with more iterations and then in the
+  * other direction, because each sweep costs about as long again. The
+  * driver takes each point from the first sweep that met it.
+  wrdata fine_table.txt v(code) v(residue) fine_mv servo_error
   if worst_error > 1e-4
     echo "fine table: servo missed by $&worst_error V, sweeping again"
     option itl2=200
     dc vcode 0 63 1 vresidue -8m 56m 16m
     let fine_mv = (1.0 - v(fine_source))*1000
     let servo_error = v(xcol.out1) - v(target)
+    wrdata fine_table_again.txt v(code) v(residue) fine_mv servo_error
+    dc vcode 63 0 -1 vresidue 56m -8m -16m
+    let fine_mv = (1.0 - v(fine_source))*1000
+    let servo_error = v(xcol.out1) - v(target)
+    wrdata fine_table_reverse.txt v(code) v(residue) fine_mv servo_error
   end
-  wrdata fine_table.txt v(code) v(residue) fine_mv servo_error
 
   * Input noise at the trip, mid code and 14 mV of residue, for the model's
   * trip noise. It is taken at out1 and referred to the pixel by the gain at

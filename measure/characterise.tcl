@@ -76,6 +76,55 @@ proc ::measure::characterise::ktc_uv {temperature_c} {
 # Returns a dict from code to the fine input below VREF at the static trip,
 # one value a residue of the grid, in mV.
 proc ::measure::characterise::read_fine_table {path} {
+    return [read_fine_tables [list $path]]
+}
+
+# Fine table from sweeps of the same grid, in any order
+# Each point takes the first sweep whose servo met its target there. A point
+# that no sweep met fails, with the first sweep's reason.
+proc ::measure::characterise::read_fine_tables {paths} {
+    variable residues_mv
+    variable codes
+    if {[llength $paths] == 0} {
+        error "no fine table given"
+    }
+    set table [dict create]
+    set reasons [dict create]
+    foreach path $paths {
+        foreach row [fine_rows $path] {
+            lassign $row code slot fine reason
+            if {[dict exists $table $code $slot]} continue
+            if {$reason eq ""} {
+                dict set table $code $slot $fine
+            } elseif {![dict exists $reasons $code $slot]} {
+                dict set reasons $code $slot "$path: $reason"
+            }
+        }
+    }
+
+    # Order each code's row along the grid
+    set result [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        set row {}
+        for {set slot 0} {$slot < [llength $residues_mv]} {incr slot} {
+            if {![dict exists $table $code $slot]} {
+                set reason [dict get $reasons $code $slot]
+                if {[llength $paths] > 1} {
+                    append reason " (and in every later sweep)"
+                }
+                error $reason
+            }
+            lappend row [dict get $table $code $slot]
+        }
+        dict set result $code $row
+    }
+    return $result
+}
+
+# Rows of one sweep of the fine table
+# Returns a list of {code slot fine_mv reason}, with an empty reason where
+# the servo met its target within its reach.
+proc ::measure::characterise::fine_rows {path} {
     variable residues_mv
     variable codes
     variable servo_error_limit
@@ -85,9 +134,8 @@ proc ::measure::characterise::read_fine_table {path} {
     if {$count != $codes * [llength $residues_mv]} {
         error "$path: $count rows, expected [expr {$codes * [llength $residues_mv]}]"
     }
-
-    # Place each row
-    set table [dict create]
+    set seen [dict create]
+    set rows {}
     foreach code_value [dict get $columns code] residue [dict get $columns residue] \
         fine [dict get $columns fine_mv] servo [dict get $columns servo_error] {
         set code [expr {round($code_value)}]
@@ -99,28 +147,19 @@ proc ::measure::characterise::read_fine_table {path} {
         if {$slot < 0 || abs($residue * 1000.0 - $residue_mv) > 1e-6} {
             error "$path: residue $residue V is off the grid"
         }
-        if {abs($servo) > $servo_error_limit} {
-            error "$path: servo error $servo V at code $code and $residue_mv mV"
-        }
-        if {abs($fine) > $fine_limit_mv} {
-            error "$path: fine input $fine mV at code $code and $residue_mv mV is at the servo's limit"
-        }
-        if {[dict exists $table $code $slot]} {
+        if {[dict exists $seen $code $slot]} {
             error "$path: code $code at $residue_mv mV given twice"
         }
-        dict set table $code $slot $fine
-    }
-
-    # Order each code's row along the grid
-    set result [dict create]
-    for {set code 0} {$code < $codes} {incr code} {
-        set row {}
-        for {set slot 0} {$slot < [llength $residues_mv]} {incr slot} {
-            lappend row [dict get $table $code $slot]
+        dict set seen $code $slot 1
+        set reason ""
+        if {abs($servo) > $servo_error_limit} {
+            set reason "servo error $servo V at code $code and $residue_mv mV"
+        } elseif {abs($fine) > $fine_limit_mv} {
+            set reason "fine input $fine mV at code $code and $residue_mv mV is at the servo's limit"
         }
-        dict set result $code $row
+        lappend rows [list $code $slot $fine $reason]
     }
-    return $result
+    return $rows
 }
 
 # Fine input at the static trip for a residue, interpolated along the grid

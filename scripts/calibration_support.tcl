@@ -119,7 +119,13 @@ proc ::calibration::characterise {folder conversions} {
     set run [file join $folder characterise]
     boundary_deck $run $mid_code 1 $conversions $fit_below_mv
     set static [::measure::characterise::read_static [file join $run static.txt]]
-    set table [::measure::characterise::read_fine_table [file join $run fine_table.txt]]
+    set tables [list [file join $run fine_table.txt]]
+    foreach name {fine_table_again.txt fine_table_reverse.txt} {
+        if {[file exists [file join $run $name]]} {
+            lappend tables [file join $run $name]
+        }
+    }
+    set table [::measure::characterise::read_fine_tables $tables]
     lassign [forced_holds $run] plan columns
     set times [dict get $columns time]
     set comp [dict get $columns comp]

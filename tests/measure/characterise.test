@@ -20,17 +20,30 @@ proc ideal_fine {code residue_mv} {
     return [expr {$residue_mv * (1.0 + ($code - 32) / 200.0) - 3.0}]
 }
 
+# Options: skip and missed list {code residue} points to leave out or to
+# write as a servo stuck at its limit, shift moves every fine value, and
+# reverse writes the rows in the opposite order.
 proc write_fine_table {path args} {
-    set options [dict merge {skip {} servo 1e-8 residues {-8 8 24 40 56}} $args]
-    set channel [open $path w]
-    puts $channel [wrdata_header {v-sweep v(code) v(residue) fine_mv servo_error}]
+    set options [dict merge {skip {} missed {} servo 1e-8 residues {-8 8 24 40 56} shift 0.0 reverse 0} $args]
+    set rows {}
     foreach residue [dict get $options residues] {
         for {set code 0} {$code < 64} {incr code} {
             if {[list $code $residue] in [dict get $options skip]} continue
-            puts $channel [wrdata_row [list $code $code [expr {$residue / 1000.0}] \
-                                           [ideal_fine $code $residue] [dict get $options servo]]]
+            set fine [expr {[ideal_fine $code $residue] + [dict get $options shift]}]
+            set servo [dict get $options servo]
+            if {[list $code $residue] in [dict get $options missed]} {
+                set fine 100.0
+                set servo -0.47
+            }
+            lappend rows [wrdata_row [list $code $code [expr {$residue / 1000.0}] $fine $servo]]
         }
     }
+    if {[dict get $options reverse]} {
+        set rows [lreverse $rows]
+    }
+    set channel [open $path w]
+    puts $channel [wrdata_header {v-sweep v(code) v(residue) fine_mv servo_error}]
+    puts $channel [join $rows \n]
     close $channel
     return $path
 }
@@ -155,6 +168,31 @@ test characterise-2.6 {a table with a time scale fails} -body {
     write_text $path [string map {v-sweep time} [read_text $path]]
     ::measure::characterise::read_fine_table $path
 } -returnCodes error -match glob -result {*first column is time, not v-sweep}
+
+test characterise-2.7 {a point missed by the first sweep takes the reversed sweep's value} -body {
+    set first [write_fine_table $folder/fine.txt missed {{5 24} {63 -8}}]
+    set second [write_fine_table $folder/reverse.txt reverse 1]
+    set table [::measure::characterise::read_fine_tables [list $first $second]]
+    list [rounded [lindex [dict get $table 5] 2]] [rounded [lindex [dict get $table 63] 0]] \
+        [rounded [ideal_fine 5 24]] [rounded [ideal_fine 63 -8]]
+} -result [list [rounded [ideal_fine 5 24]] [rounded [ideal_fine 63 -8]] [rounded [ideal_fine 5 24]] [rounded [ideal_fine 63 -8]]]
+
+test characterise-2.8 {a point met by the first sweep keeps the first sweep's value} -body {
+    set first [write_fine_table $folder/fine.txt missed {{5 24}}]
+    set second [write_fine_table $folder/reverse.txt reverse 1 shift 0.5]
+    set table [::measure::characterise::read_fine_tables [list $first $second]]
+    list [rounded [lindex [dict get $table 6] 2]] [rounded [lindex [dict get $table 5] 2]]
+} -result [list [rounded [ideal_fine 6 24]] [rounded [expr {[ideal_fine 5 24] + 0.5}]]]
+
+test characterise-2.9 {a point missed by every sweep fails with the first sweep's reason} -body {
+    set first [write_fine_table $folder/fine.txt missed {{5 24}}]
+    set second [write_fine_table $folder/reverse.txt reverse 1 missed {{5 24} {7 8}}]
+    ::measure::characterise::read_fine_tables [list $first $second]
+} -returnCodes error -match glob -result {*fine.txt: servo error -4.7* V at code 5 and 24 mV (and in every later sweep)}
+
+test characterise-2.10 {no sweep fails} -body {
+    ::measure::characterise::read_fine_tables {}
+} -returnCodes error -match glob -result {no fine table given}
 
 # Forced holds
 test characterise-3.1 {pedestal, residue and delay of each hold} -body {
