@@ -245,7 +245,8 @@ tanh limiter into saturation for out1 errors above about 1 uV, so Newton loses t
 points and falls back to gmin stepping, which can land off the solution. The points that a
 sweep in the other direction missed were others, so the deck now sweeps again in reverse after
 the second sweep, and the driver takes each point from the first sweep that met it. The same
-bench then converted a CDS of 500 for an ideal 500 at slow_hot. A lower servo gain converged
+bench then converted a CDS of 500 for an ideal 500 at slow_hot (`signoff sim sweeps/crossed.toml
+convert --corner slow_hot --samples 0` on commit 77498de). A lower servo gain converged
 faster but left up to 20 uV of static error, and a linear servo ran away to a false state.
 
 ## Controller co-simulation
