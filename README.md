@@ -171,20 +171,17 @@ extraction and their own benches, about 7 core-minutes) and the planted faults t
 
 The longer sweeps are make targets outside CI, and each writes its results, misses too, to
 `doc/`. `make crossed-corners` runs each block's shortest bench at the crossed corners of
-`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on 2026-12-20, before the change of
-the conversion timing, found the column converting a CDS of 500 for an ideal 500 at all eight
-crossings, with noise, delay and the trim range inside their rows, and misses of the sampler's
-gate oxide at 3.6 V and -40 C (2.59 and 2.70 V against 2.5 V), of its drift at three crossings,
-and of the decision margin at three. The decision bench alone was run again at the eight
-crossings on the new timing, on the schematic of commit `f14da19` on 2026-12-21
-(`signoff sim sweeps/crossed.toml decision --corner ...`), and left 14.6 to 18.5 mV of fine
-range everywhere, so that miss is closed; the sampler's misses are listed in
-`signoff/pending`. `make boundary-seeds` runs the boundary
-bench over 30 seeds at each corner (`doc/boundary_seeds.md`). It was run at tt alone on
-2026-12-21, with the same design as the results above: 28 of 30 seeds met the 0.5 LSB row
-(0.11 to 0.46 LSB), seed 9 ended at 0.72 LSB with a comparator offset of -14.6 mV, and seed 11
-(+12.0 mV) stopped in the characterisation. Both offsets lie outside the -10 to +9 mV that the
-calibration level serves. slow_cold and fast_hot were not run.
+`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on 2026-12-21, on the schematic of
+commit `b606c29` (new timing, sampler rail of 6.25 uA), found noise, delay, the trim range and
+the decision margin (14.6 to 17.9 mV) inside their rows at all eight crossings, the sampler's
+drift within 0.05 LSB everywhere, and the column converting a CDS of 499 to 501 for an ideal 500
+at seven. At slow_hot the convert bench stopped in its characterisation, because the fine
+table's servo missed five points in both of its sweeps. The deck now sweeps a third time in the
+other direction, and the same bench then converted 500 at slow_hot (commit `77498de`, see
+`doc/failures.md`, Benches). The sampler still misses its gate oxide at 3.6 V and -40 C (2.60 and
+2.71 V against 2.5 V), its pedestal change at four fast crossings (0.103 to 0.141%) and its step
+pedestal at all eight; these are listed in `signoff/pending`. `make boundary-seeds` runs the
+boundary bench over 30 seeds at each corner (`doc/boundary_seeds.md`). SEED_RESULTS
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works

@@ -237,18 +237,6 @@ via centres, and Magic moved each onto Via2. They now sit on the Metal3 trunks b
 fold and fixed units by 0.1 um. The script sets pre_layout=0 on every device, as signoff's own
 extraction does.
 
-**Fine table's servo off its solution at slow_hot.** At the crossed corner slow_hot (ss,
-3.0 V, 85 C) the convert bench stopped in the characterisation: five of the table's 320
-points held the servo at its limit with out1 0.47 to 0.80 V from its target, also in the second
-sweep with more iterations (crossed-corner run of commit b606c29). The servo's gain puts the
-tanh limiter into saturation for out1 errors above about 1 uV, so Newton loses the loop at most
-points and falls back to gmin stepping, which can land off the solution. The points that a
-sweep in the other direction missed were others, so the deck now sweeps again in reverse after
-the second sweep, and the driver takes each point from the first sweep that met it. The same
-bench then converted a CDS of 500 for an ideal 500 at slow_hot (`signoff sim sweeps/crossed.toml
-convert --corner slow_hot --samples 0` on commit 77498de). A lower servo gain converged
-faster but left up to 20 uV of static error, and a linear servo ran away to a false state.
-
 ## Controller co-simulation
 
 **12.5 ns for a coarse decision.** comp was sampled on the falling edge, 12.5 ns after each
@@ -365,3 +353,15 @@ characterisation drives the coarse input from its own static source.
 **Vectors lost between analyses.** Vectors made with `let` in an ngspice control block belong to
 the current plot and vanish after the next analysis. Loop state is kept in `set` variables, and
 each figure is written out right after the analysis that makes it.
+
+**Fine table's servo off its solution at slow_hot.** At the crossed corner slow_hot (ss,
+3.0 V, 85 C) the convert bench stopped in the characterisation: five of the table's 320
+points held the servo at its limit with out1 0.47 to 0.80 V from its target, also in the second
+sweep with more iterations (crossed-corner run of commit b606c29). The servo's gain puts the
+tanh limiter into saturation for out1 errors above about 1 uV, so Newton loses the loop at most
+points and falls back to gmin stepping, which can land off the solution. The points that a
+sweep in the other direction missed were others, so the deck now sweeps again in reverse after
+the second sweep, and the driver takes each point from the first sweep that met it. The same
+bench then converted a CDS of 500 for an ideal 500 at slow_hot (`signoff sim sweeps/crossed.toml
+convert --corner slow_hot --samples 0` on commit 77498de). A lower servo gain converged
+faster but left up to 20 uV of static error, and a linear servo ran away to a false state.
