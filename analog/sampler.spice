@@ -5,13 +5,41 @@
 * Gate-drive rail near 2.28 V at every corner, from a PMOS source follower on
 * half VDDA. The switch NMOS has its bulk on vss, so no gate may rise above
 * 2.5 V. The follower's Vsg falls as VDDA rises at the corners, which keeps the
-* rail flat. The release draws about 140 fC from the rail and step 0 is held
-* 25 ns later, and the held level follows the rail at the hold by about
-* 0.045 mV a mV, so the source is sized to return that charge before step 0's
-* hold. The first fine sample comes 50 ns after a hold at step 30.
-xrail_source drive_rail pbias vdda vdda sg13_hv_pmos w=10u l=2u               ; 1.25 pbias units, 6.25 uA returns the release's charge in about 22 ns
-xrail_follower vss rail_gate drive_rail drive_rail sg13_hv_pmos w=40u l=0.5u  ; rated length, wide for a low Vsg and a high gm at 6.25 uA
-xrail_reservoir drive_rail vss cap_cmim w=18u l=18u                           ; 0.5 pF, a 0.2 V droop that the follower brings back to 1 mV within about 40 ns
+* rail flat. Each hold_l edge draws about 140 fC from the rail, step 0 is held
+* 25 ns after the release, and the held level follows the rail at the hold by
+* about 0.045 mV a mV. The boost below returns that charge within about 5 ns,
+* and the follower settles the rest before step 0's hold.
+xrail_source drive_rail pbias vdda vdda sg13_hv_pmos w=8u l=2u                ; one pbias unit, 5 uA
+xrail_follower vss rail_gate drive_rail drive_rail sg13_hv_pmos w=32u l=0.5u  ; rated length, keeps the rail at 2.28 V at 5 uA
+xrail_reservoir drive_rail vss cap_cmim w=18u l=18u                           ; 0.5 pF holds each edge's dip near 0.17 V, and a smaller one made the pedestal follow the held level
+
+* Rail boost. Each hold_l edge turns on a mirror from VDDA for about 5 ns,
+* from a pulse of hold_l against a copy delayed through an RC, so both edges
+* fire and nothing flows between them. The delay resistor is part rhigh and
+* part rppd, so that the boost's charge follows the edge's draw over the
+* corners. An rhigh delay alone gave too much charge at slow_cold and too
+* little at fast_hot, and an rppd delay alone the reverse.
+xdelay_high hold_b delay_mid vss rhigh w=0.5u l=5.2u      ; 14 kOhm
+xdelay_low delay_mid hold_slow vss rppd w=0.5u l=50u      ; 26 kOhm
+xdelay_cap hold_slow vss cap_cmim w=9.9u l=9.9u           ; 150 fF, a 6 ns time constant
+xlate_p hold_late hold_slow vddl vddl sg13_lv_pmos w=0.84u l=0.13u    ; delayed copy of hold_l
+xlate_n hold_late hold_slow vss vss sg13_lv_nmos w=0.42u l=0.13u
+xearly_p track_late hold_late vddl vddl sg13_lv_pmos w=0.84u l=0.13u  ; delayed copy of hold_b
+xearly_n track_late hold_late vss vss sg13_lv_nmos w=0.42u l=0.13u
+
+* pulse pull-down, one path for each edge
+xpulse_hold pulse_hold hold_l vss vss sg13_lv_nmos w=1u l=0.13u
+xpulse_hold_end pulse_foot track_late pulse_hold vss sg13_lv_nmos w=1u l=0.13u
+xpulse_release pulse_release hold_b vss vss sg13_lv_nmos w=1u l=0.13u
+xpulse_release_end pulse_foot hold_late pulse_release vss sg13_lv_nmos w=1u l=0.13u
+xpulse_cascode pulse_feed vmid pulse_foot vss sg13_hv_nmos w=2u l=0.5u  ; keeps VDDA off the thin-oxide pull-downs
+
+* Boost mirror. The pull-up shuts the mirror off within a few ns of the
+* pulse's end, so its tail does not lift the rail at step 0's hold.
+xboost_feed boost_gate pulse_feed vss rhigh w=0.5u l=19u  ; 60 kOhm, about 18 uA into the diode at tt
+xboost_pullup vdda boost_gate vss rhigh w=0.5u l=31u      ; 100 kOhm
+xboost_diode boost_gate boost_gate vdda vdda sg13_hv_pmos w=2u l=1u  ; gate swing about 1.4 V, within the oxide limit
+xboost drive_rail boost_gate vdda vdda sg13_hv_pmos w=2.85u l=1u     ; 1.4 times the diode, so step 0's hold finds the rail settled at every corner
 
 * Follower gate at half VDDA. The rail's droop and recovery couple into the
 * gate through the follower's channel, more on the way back up, so a small
