@@ -111,6 +111,19 @@ current for the source (269.875 uW at tt against 270). A rail reference that doe
 VDDA, sized by operating point only, spread from 1.82 to 2.53 V over the corners and was not
 built.
 
+**Rail refilled by a pulsed mirror.** A mirror from VDDA now turns on for about 5 ns at each
+hold_l edge, from a pulse of hold_l against a copy delayed through an RC, and the static source
+is back to 5 uA. Its first cut (boost 8u, 400 kOhm pull-up) left the mirror's tail on for about
+20 ns and lifted the rail 114 mV, so step 0's hold found it 9 mV high. A delay resistor of rhigh
+alone gave too much charge at slow_cold and too little at fast_hot, and one of rppd alone the
+reverse; the delay is now part of each, with the boost at 2.85u. A reservoir cut to 0.2 pF met
+every row at tt but made the pedestal follow the held level at slow_cold (change 0.105%,
+steps 14/15 0.113 mV) and was reverted. Sampler bench, nominal, commit ec1f8c1: step 0 sits
+within 0.028 mV of step 1 at every corner, the pedestal change is 0.054, 0.028 and 0.041% at
+tt, slow_cold and fast_hot, and the column's power at tt is 266.49 uW. The step pedestal still
+misses at steps 14/15 and 30/31 (0.042, 0.036 and 0.048 LSB), where the rail is settled and the
+pedestal changes faster with the held level near 1 V.
+
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
 from the shifter node that falls first.
 
