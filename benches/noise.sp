@@ -53,10 +53,13 @@ cservo servo 0 1
 rservo servo 0 1e6 noisy=0
 .nodeset v(servo)=0
 
-* Start the operating point near the trip. Without it gmin and source
-* stepping failed on the extracted comparator at tt and -40 C, and the
-* transient fallback settled with the servo at its limit.
+* Start the operating point near the trip with the sampler's rail boost off,
+* and give Newton more iterations than the default 100. Without these, gmin
+* and source stepping failed at -40 C, and the transient fallback settled
+* with the servo at its limit.
 .nodeset v(xcolumn.out1)=0.82 v(xcolumn.out2)=0.9 v(xcolumn.xshift.low)=0.9 v(comp)=0
+.nodeset v(xcolumn.xsampler.boost_gate)={vdd} v(xcolumn.xsampler.pulse_feed)={vdd}
+.option itl1=1000
 
 * column, comp loaded by a standard-cell input
 xcolumn vdda vss vddl pix ramp_coarse ramp_fine vref iref

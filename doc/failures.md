@@ -124,6 +124,14 @@ tt, slow_cold and fast_hot, and the column's power at tt is 266.49 uW. The step 
 misses at steps 14/15 and 30/31 (0.042, 0.036 and 0.048 LSB), where the rail is settled and the
 pedestal changes faster with the held level near 1 V.
 
+**Boost's pulse node floating at DC.** Between pulses the node below the boost's cascode was
+held by nothing but leakage, and at -40 C the noise bench's operating point failed at tt,
+slow_cold and fast_hot: gmin and source stepping gave up and the transient fallback settled with
+the servo at its limit (CI run of commit c821b98). A weak PMOS keeper now holds that node at
+VDDL between pulses, and the noise bench starts with the boost off and gives Newton 1,000
+iterations; all six noise runs then converged, with the figures of the commit before the boost
+(98.7 to 121.6 uV).
+
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
 from the shifter node that falls first.
 
