@@ -33,7 +33,6 @@ xpulse_hold_end pulse_foot track_late pulse_hold vss sg13_lv_nmos w=1u l=0.13u
 xpulse_release pulse_release hold_b vss vss sg13_lv_nmos w=1u l=0.13u
 xpulse_release_end pulse_foot hold_late pulse_release vss sg13_lv_nmos w=1u l=0.13u
 xpulse_cascode pulse_feed vmid pulse_foot vss sg13_hv_nmos w=2u l=0.5u  ; keeps VDDA off the thin-oxide pull-downs
-xpulse_keeper pulse_foot vss vddl vddl sg13_lv_pmos w=0.15u l=2u    ; holds the node at VDDL between pulses, so the operating point has it; about 1 uA against the pull-downs' 200
 
 * Boost mirror. The pull-up shuts the mirror off within a few ns of the
 * pulse's end, so its tail does not lift the rail at step 0's hold.

@@ -124,13 +124,16 @@ tt, slow_cold and fast_hot, and the column's power at tt is 266.49 uW. The step 
 misses at steps 14/15 and 30/31 (0.042, 0.036 and 0.048 LSB), where the rail is settled and the
 pedestal changes faster with the held level near 1 V.
 
-**Boost's pulse node floating at DC.** Between pulses the node below the boost's cascode was
-held by nothing but leakage, and at -40 C the noise bench's operating point failed at tt,
-slow_cold and fast_hot: gmin and source stepping gave up and the transient fallback settled with
-the servo at its limit (CI run of commit c821b98). A weak PMOS keeper now holds that node at
-VDDL between pulses, and the noise bench starts with the boost off and gives Newton 1,000
-iterations; all six noise runs then converged, with the figures of the commit before the boost
-(98.7 to 121.6 uV).
+**Noise bench's operating point with the rail boost.** With the boost in the sampler, the noise
+bench's operating point failed at -40 C at tt, slow_cold and fast_hot: gmin and source stepping
+gave up and the transient fallback settled with the servo at its limit (CI run of commit
+c821b98). Between pulses the node below the boost's cascode is held by nothing but leakage. A
+weak PMOS keeper that held it at VDDL (commit 1e37bc0) let the noise bench converge, but it
+added a device, so the mismatch draws moved, and in the next CI run the boundary bench's
+characterisation failed at slow_cold on two seeds (a transient that stopped at 0.38 us, and a
+.noise operating point off its servo target). The keeper was removed. The noise bench now starts
+with the boost off and gives Newton 1,000 iterations, and all six noise runs converge with the
+figures of the commit before the boost (98.7 to 121.6 uV).
 
 **-30 mV pedestal from gate skew.** The two switch gates were 1.2 ns apart. Both now come
 from the shifter node that falls first.
