@@ -6,6 +6,12 @@
 .include benches/power.inc
 .include benches/ramp_functions.inc
 
+* A capacitance of 10 aF on every node, far below any node's own, lets the
+* forced conversions pass the down-shifter's and sampler's fastest edges. At
+* a few seeds and corners the transient otherwise stopped with a time step
+* too small on VDDL's current.
+.option cshunt=1e-17
+
 * conversion timing
 .param period=25n
 .param first=200n

@@ -79,11 +79,14 @@ close $handle
 set body {}
 set devices 0
 set nets {}
+set capacitors {}
 foreach line $lines {
     switch -regexp -- $line {
         {^\s*$} - {^\*} continue
         {^C} {
-            lappend body $line
+            lassign [regexp -all -inline {\S+} $line] name first second value
+            if {$value eq "" || [string match *#* "$first $second"]} { fail "cannot read the capacitor: $line" }
+            lappend capacitors [list {*}[lsort [list $first $second]] $value]
             continue
         }
         {^X} {}
@@ -131,6 +134,15 @@ set names $ports
 foreach {net x y} $inner_labels { lappend names $net }
 foreach net $names {
     if {$net ne "nbias" && ![dict exists $nets $net]} { fail "no device on $net" }
+}
+
+# Write the capacitors in the order of their nets. Magic lists them in an
+# order that changes from run to run, and ngspice's results then differ in
+# their last digits, enough to flip a marginal operating point.
+set index 0
+foreach capacitor [lsort -index 1 [lsort -index 0 $capacitors]] {
+    lappend body "C$index [join $capacitor]"
+    incr index
 }
 
 # Write the netlist

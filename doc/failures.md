@@ -389,3 +389,16 @@ the second sweep, and the driver takes each point from the first sweep that met 
 bench then converted a CDS of 500 for an ideal 500 at slow_hot (`signoff sim sweeps/crossed.toml
 convert --corner slow_hot --samples 0` on commit 77498de). A lower servo gain converged
 faster but left up to 20 uV of static error, and a linear servo ran away to a false state.
+
+**Capacitors of the merged trim DAC in a new order each build.** Magic lists the extracted
+capacitors in an order that changes from run to run, so two CI runs of the same commit simulated
+the column with its matrix in another order, and ngspice's results differed in their last
+digits (CI runs of commits c821b98 and b457e47). The extraction script now writes them in the
+order of their nets.
+
+**Time step too small in the forced conversions.** With the merged trim DAC and the new sampler,
+the boundary bench's transient stopped at single seeds and corners with a time step too small on
+VDDL's current or on the CS stage's cascode node (fast_hot seed 3 and slow_cold seed 4, in CI and
+in `signoff sim ... boundary --corner slow_cold,fast_hot`), also with the sampler of the third
+attempt. ngspice's cshunt option now puts 10 aF on every node of the boundary deck, far below
+any node's own capacitance, and the stopped run at slow_cold seed 4 then ran through.
