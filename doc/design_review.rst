@@ -123,8 +123,9 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
        first comparator, and 0.061 LSB at tt with the drawn one and the new timing (CI run
        of commit 5529484). That drift came through the follower's gate, which the rail's
        recovery left a few mV high after each hold. With a 2 pF gate capacitor and a
-       6.25 uA source the drift is 0.003, 0.007 and 0.029 LSB (sampler bench, nominal,
-       commit 4a056d2), so the row is met.
+       6.25 uA source the drift was 0.003, 0.007 and 0.029 LSB (sampler bench, nominal,
+       commit 4a056d2). With the pulsed rail boost that followed it is 0.003, 0.002 and
+       0.029 LSB (CI run of commit 11e01af), so the row is met.
    * - C2
      - The coarse decision's settling moved the held level by 2.7 mV when the switch
        opened while the pair still moved, and every forced hold at k sat 2 to 3.5 mV below

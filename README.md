@@ -31,9 +31,9 @@ is logic on VDDL, 1.08 to 1.32 V. The junction range is -40 to 85 C.
 
 The figures below come from one run of `.ci/run` (which runs `make test`, and with it
 `signoff run` on `signoff/comparator.toml`, `signoff/trim_dac.toml` and
-`signoff/column.toml`) on a clean clone of commit `5529484`, on 2026-12-21, with an empty home
-folder. The column's benches simulate the comparator from its extracted layout and the other
-blocks from their schematics (hand-written SPICE of kit devices, with junction areas and the
+`signoff/column.toml`) on a clean clone of commit `11e01af`, on 2026-12-21, with an empty home
+folder. The column's benches simulate the comparator from its extracted layout, the trim DAC
+from its merged extraction (see Layout), and the other blocks from their schematics (hand-written SPICE of kit devices, with junction areas and the
 estimated loads of the routes between blocks); "extracted" below marks a figure that comes
 from the drawn comparator in this way. The trim DAC's and the comparator's own rows are on
 their extracted layouts alone. Every transistor bench that the specification judges after
@@ -45,32 +45,32 @@ corner. "Own" rows are the project's own limits, not the specification's.
 
 | Row | Limit | Result | Where | View | Status |
 |---|---|---|---|---|---|
-| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 1.625 LSB | tt | extracted | met, at the calibrated code |
-| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 2.375 LSB | fast_hot | extracted | met |
-| Midscale against the 5% to 95% line, typical | 1.5 LSB | 0.875 LSB | tt | extracted | met |
-| Midscale, every corner | 3 LSB | 1.625 LSB | fast_hot | extracted | met |
-| Boundary step error after calibration (`boundary_error`) | 0.5 LSB | 0.332 LSB | tt, seed 2 | extracted | met at every corner and seed |
-| Boundary step error before trim (`boundary_untrimmed`, reported) | 0.5 LSB, stretch | 0.807 LSB | tt, seed 2 | extracted | reported, gates nothing |
-| Model against transistors (`model_agreement`) | 0.25 LSB | 0.174 LSB | fast_hot, seed 2 | model and extracted | met, but at the mid code the model is fitted on the same holds (see Model) |
-| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 121.8 uV rms | slow_cold, 85 C | extracted | met (an estimate from .noise) |
-| Comparator noise, stretch | 150 uV rms | 121.8 uV rms | slow_cold, 85 C | extracted | met |
+| Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 0.375 LSB | tt | extracted | met, at the calibrated code |
+| Digital-CDS code error, every corner (`conversion`) | 8 LSB | 0.875 LSB | fast_hot | extracted | met |
+| Midscale against the 5% to 95% line, typical | 1.5 LSB | 0.125 LSB | tt | extracted | met |
+| Midscale, every corner | 3 LSB | 0.125 LSB | tt, slow_cold | extracted | met |
+| Boundary step error after calibration (`boundary_error`) | 0.5 LSB | 0.436 LSB | fast_hot, seed 2 | extracted | met at every corner and seed |
+| Boundary step error before trim (`boundary_untrimmed`, reported) | 0.5 LSB, stretch | 0.586 LSB | tt, seed 2 | extracted | reported, gates nothing |
+| Model against transistors (`model_agreement`) | 0.25 LSB | 0.197 LSB | fast_hot, seed 1 | model and extracted | met, on holds the model was not fitted on (see Model) |
+| Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 121.6 uV rms | slow_cold, 85 C | extracted | met (an estimate from .noise) |
+| Comparator noise, stretch | 150 uV rms | 121.6 uV rms | slow_cold, 85 C | extracted | met |
 | Comparator delay at the fine slope | 60 ns | 43.9 ns | fast_hot, 85 C | extracted | met |
-| Analog column power, typical | 270 uW | 265.7 uW | tt, at the calibrated code | extracted | met |
+| Analog column power, typical | 270 uW | 266.5 uW | tt, at the calibrated code | extracted | met |
 | DNL on the model | 0.8 LSB | not measured | | model | open: no linearity bench yet |
-| Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.74 V | fast_hot | extracted | met |
+| Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.61 V | fast_hot | extracted | met |
 | Code step across the step 14 decision (own) | 1 LSB | 1 LSB | every corner | extracted | met |
 | Code reversals across the step 14 decision (own) | 0 | 0 | every corner | extracted | met |
-| Sampler pedestal at the comparator trip (own) | 2 mV | 3.35 mV | fast_hot | extracted | missed, at step 0 |
-| Sampler pedestal change over the range (own) | 0.1% | 0.365% | fast_hot | extracted | missed |
-| Sampler pedestal change over one step (own) | 0.03 LSB | 3.98 LSB | fast_hot | extracted | missed, between steps 0 and 1 |
-| Held level's drift over the fine phase (own) | 0.05 LSB | 0.061 LSB | tt | extracted | missed |
-| Sampler on resistance (own) | 10 kOhm | 8.11 kOhm | slow_cold | extracted | met |
+| Sampler pedestal at the comparator trip (own) | 2 mV | 0.578 mV | tt | extracted | met |
+| Sampler pedestal change over the range (own) | 0.1% | 0.055% | tt | extracted | met |
+| Sampler pedestal change over one step (own) | 0.03 LSB | 0.040 LSB | fast_hot | extracted | missed, at steps 14/15 and 30/31 |
+| Held level's drift over the fine phase (own) | 0.05 LSB | 0.029 LSB | fast_hot | extracted | met |
+| Sampler on resistance (own) | 10 kOhm | 7.75 kOhm | slow_cold | extracted | met |
 | Sampler gate-oxide voltage (own) | 2.5 V | 2.46 V | fast_hot | extracted | met |
-| Fine range left by a late coarse decision (own) | 12 mV at least | 14.13 mV | fast_hot | extracted | met |
-| Fine tail at trim code 0 over nominal (own) | 0.75 at most | 0.747 | slow_cold | schematic | met |
-| Fine tail at trim code 63 over nominal (own) | 1.25 at least | 1.252 | slow_cold | schematic | met |
-| Non-monotonic trim codes (own) | 0 | 0 | every corner | schematic | met |
-| Coarse pair's gm over 0.5 to 1.5 V (own, `comparator_gm`) | 0.3% | 1.48% | fast_hot | extracted comparator alone | missed |
+| Fine range left by a late coarse decision (own) | 12 mV at least | 14.10 mV | fast_hot | extracted | met |
+| Fine tail at trim code 0 over nominal (own) | 0.75 at most | 0.747 | slow_cold | extracted | met |
+| Fine tail at trim code 63 over nominal (own) | 1.25 at least | 1.252 | slow_cold | extracted | met |
+| Non-monotonic trim codes (own) | 0 | 0 | every corner | extracted | met |
+| Coarse pair's gm over 0.5 to 1.5 V (own, `comparator_gm`) | 0.3% | 1.48% | fast_hot | extracted comparator alone | missed, three recorded attempts |
 | Trim DAC tail steps that do not rise (own, `trim_monotonic` of the drawn DAC) | 0 | 0 | every corner and seed | extracted trim DAC alone | met |
 | DRC and LVS of the comparator and the trim DAC | clean, matched | clean, matched | | layout | met |
 
@@ -82,33 +82,34 @@ the trim code found and the comparator's offset at its static trip):
 
 | Corner | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 |
 |---|---|---|---|---|---|
-| tt, after calibration | 0.20 (36) | 0.33 (37) | 0.14 (32) | 0.21 (34) | 0.21 (35) |
-| tt, at the mid code | 0.72 | 0.81 | 0.14 | 0.39 | 0.58 |
-| tt, offset in mV | -0.35 | -3.95 | -0.55 | -7.35 | -3.05 |
-| slow_cold, after calibration | 0.28 (36) | 0.25 (36) | 0.28 (32) | 0.30 (34) | 0.17 (34) |
-| slow_cold, at the mid code | 0.69 | 0.79 | 0.28 | 0.33 | 0.49 |
-| slow_cold, offset in mV | +0.25 | -3.85 | -0.25 | -6.85 | -2.65 |
-| fast_hot, after calibration | 0.22 (36) | 0.24 (36) | 0.13 (32) | 0.18 (33) | 0.24 (35) |
-| fast_hot, at the mid code | 0.68 | 0.69 | 0.13 | 0.36 | 0.54 |
-| fast_hot, offset in mV | -0.95 | -3.55 | -0.65 | -7.75 | -3.35 |
+| tt, after calibration | 0.31 (35) | 0.40 (36) | 0.21 (34) | 0.24 (33) | 0.26 (35) |
+| tt, at the mid code | 0.50 | 0.59 | 0.35 | 0.19 | 0.50 |
+| tt, offset in mV | -2.15 | +10.65 | +6.15 | -0.05 | -0.95 |
+| slow_cold, after calibration | 0.40 (35) | 0.32 (35) | 0.29 (34) | 0.32 (33) | 0.16 (34) |
+| slow_cold, at the mid code | 0.45 | 0.53 | 0.31 | 0.12 | 0.47 |
+| slow_cold, offset in mV | -1.75 | +10.85 | +6.45 | +0.45 | -0.65 |
+| fast_hot, after calibration | 0.15 (34) | 0.44 (36) | 0.16 (33) | 0.26 (33) | 0.10 (34) |
+| fast_hot, at the mid code | 0.48 | 0.51 | 0.34 | 0.17 | 0.44 |
+| fast_hot, offset in mV | -2.35 | +10.75 | +5.85 | -0.35 | -1.05 |
 
-The model agreed with the transistors within 0.07 to 0.17 LSB at every corner and seed, at
-the mid and at the found code. Every code found lies at least 26 codes from either end of the
-trim range.
+The seeds draw other mismatch than in earlier runs, because the merged trim DAC has fewer
+devices, so seed 2's comparator offset is now near +10.7 mV, close to the edge of the range that
+the calibration level serves, and it gives the worst calibrated figure. The model agreed with the
+transistors within 0.15 to 0.20 LSB at every corner and seed on the calibrated holds, which it
+was not fitted on, and within 0.08 to 0.18 LSB on the fitted holds (`fit_agreement_lsb`). Every
+code found lies at least 27 codes from either end of the trim range.
 
-Step 1 is the worst step at every corner and seed. It carried the miss of the first
-calibrated run (up to 1.12 LSB), because at the hold at step 2 the pixel lies 46 mV below the
-held level and the coarse pixel device went into triode at 200 kOhm of bridge. With the
-100 kOhm bridge and 20 ns for each coarse decision it now reads -0.13 to -0.33 LSB (see
+Step 1 is the worst step in 14 of the 15 runs (step 29 in the other). It carried the miss of the
+first calibrated run (up to 1.12 LSB), because at the hold at step 2 the pixel lies 46 mV below
+the held level and the coarse pixel device went into triode at 200 kOhm of bridge (see
 `doc/design_review.rst`, S1 and T1 to T7).
 
-The sampler's pedestal rows miss at step 0, which is held 25 ns after the previous release
-while the drive rail still recovers, and the held level's drift misses at tt. The drawn
-comparator's gm changes by 0.8 to 1.5% over the range against 0.3%. The controller's
-self-checking bench, its reset test and its OpenROAD flow do not exist yet. Rows that are not
-met, and parts that are not built, are listed with their reasons in `signoff/pending`, which
-every CI run prints. The model's own tests (`make test-model`) list two misses at a comparator
-offset of -12 mV in `tests/model/misses.txt`.
+The sampler's step pedestal misses at steps 14/15 and 30/31 (0.032 to 0.040 LSB against 0.03),
+and the drawn comparator's gm changes by 0.8 to 1.5% over the range against 0.3%. The
+controller's self-checking bench, its reset test and its OpenROAD flow do not exist yet. Rows
+that are not met, and parts that are not built, are listed with their reasons in
+`signoff/pending`, which every CI run prints. The model's own tests (`make test-model`) list two
+misses at a comparator offset of -12 mV in `tests/model/misses.txt`.
 
 ## Getting started
 
@@ -144,27 +145,30 @@ make test
 ```
 
 `.ci/run` installs the packages it needs and calls `make test`. The clean-clone run of the
-results above took 1748 s of wall time and 196 core-minutes of CPU (user and system) on an
-8-core machine, with an empty home folder. That is more than the project's aim of about 150
-core-minutes, and it is listed in `signoff/pending`. On a machine with 2 cores the run would
-take about 100 minutes, inside CI's two hours. A second clean-clone run, on commit `5cde04e`
-(documents, the pending list and the seed-table writer changed after `5529484`), gave identical
-figures in 1681 s and 184 core-minutes. The drawn comparator, simulated from its
-extraction, made the column's transients about a third slower than the schematic did. Each
-bench's share in core-minutes over all of its corners and seeds, summed from the start and end
-times of its decks in the same run (the boundary bench's searches on the model, about a minute
-a run, come on top):
+results above took 1000 s of wall time and 108 core-minutes of CPU (user and system) on an
+8-core machine, with an empty home folder and nothing else running, inside the project's aim of
+about 150 core-minutes. On a machine with 2 cores it would take about 55 minutes. The trim DAC's
+merged extraction (19 devices against the schematic's 79), 1 ns steps in the column and seam
+benches and bisections to 0.1 mV in the decision bench brought it down from 196 core-minutes on
+commit `5529484`. Each bench's share in core-minutes over all of its corners and seeds, summed
+from the start and end times of its decks in the same run (the searches on the model come on
+top):
 
 | Bench | Runs | CPU |
 |---|---|---|
-| boundary | 15 (3 corners x 5 seeds) | 79 |
-| column | 3 | 41 |
-| seam | 3 | 29 |
-| decision | 3 | 18 |
-| sampler | 3 | 12 |
-| delay | 6 (3 corners x 2 temperatures) | 3 |
-| trim | 3 | 1 |
+| boundary | 15 (3 corners x 5 seeds) | 49 |
+| column | 3 | 20 |
+| seam | 3 | 13 |
+| decision | 3 | 8 |
+| sampler | 3 | 5 |
+| delay | 6 (3 corners x 2 temperatures) | 2 |
+| trim | 3 | below 1 |
 | noise | 6 (3 corners x 2 temperatures) | below 1 |
+
+In the boundary bench the characterisation's fine table, a dc sweep of 320 points with a servo
+on out1, costs about as much as the forced conversions: Newton fails at most points and gmin
+stepping finishes them (tried on 2026-12-21: a looser reltol, more iterations and a lower servo
+gain did not remove that).
 
 The measurement and model tests, the build, the drawn blocks' configurations (DRC, LVS,
 extraction and their own benches, about 7 core-minutes) and the planted faults take the rest.
@@ -181,7 +185,13 @@ other direction, and the same bench then converted 500 at slow_hot (commit `7749
 `doc/failures.md`, Benches). The sampler still misses its gate oxide at 3.6 V and -40 C (2.60 and
 2.71 V against 2.5 V), its pedestal change at four fast crossings (0.103 to 0.141%) and its step
 pedestal at all eight; these are listed in `signoff/pending`. `make boundary-seeds` runs the
-boundary bench over 30 seeds at each corner (`doc/boundary_seeds.md`). SEED_RESULTS
+boundary bench over 30 seeds at each corner (`doc/boundary_seeds.md`). It was run at tt alone,
+on commit `98f3d6a`, before this session's changes to the sampler, the trim DAC's extraction and
+the model's fit: 28 of 30 seeds met the 0.5 LSB row (0.11 to 0.46 LSB), seed 9 ended at 0.72 LSB
+with a comparator offset of -14.6 mV, and seed 11 (+12.0 mV) stopped in the characterisation.
+Both offsets lie outside the -10 to +9 mV that the calibration level serves. A run at all three
+corners on the present design was started and stopped unfinished, to leave the machine to the CI
+runs, so slow_cold and fast_hot have no 30-seed record yet.
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works

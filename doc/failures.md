@@ -118,10 +118,10 @@ is back to 5 uA. Its first cut (boost 8u, 400 kOhm pull-up) left the mirror's ta
 alone gave too much charge at slow_cold and too little at fast_hot, and one of rppd alone the
 reverse; the delay is now part of each, with the boost at 2.85u. A reservoir cut to 0.2 pF met
 every row at tt but made the pedestal follow the held level at slow_cold (change 0.105%,
-steps 14/15 0.113 mV) and was reverted. Sampler bench, nominal, commit ec1f8c1: step 0 sits
-within 0.028 mV of step 1 at every corner, the pedestal change is 0.054, 0.028 and 0.041% at
-tt, slow_cold and fast_hot, and the column's power at tt is 266.49 uW. The step pedestal still
-misses at steps 14/15 and 30/31 (0.042, 0.036 and 0.048 LSB), where the rail is settled and the
+steps 14/15 0.113 mV) and was reverted. In the CI run of commit 11e01af step 0 sits within
+0.03 LSB of step 1 at every corner, the pedestal change is 0.055, 0.028 and 0.040% at tt,
+slow_cold and fast_hot, and the column's power at tt is 266.5 uW. The step pedestal still misses
+at steps 14/15 and 30/31 (0.032, 0.035 and 0.040 LSB), where the rail is settled and the
 pedestal changes faster with the held level near 1 V.
 
 **Noise bench's operating point with the rail boost.** With the boost in the sampler, the noise
