@@ -185,13 +185,14 @@ other direction, and the same bench then converted 500 at slow_hot (commit `7749
 `doc/failures.md`, Benches). The sampler still misses its gate oxide at 3.6 V and -40 C (2.60 and
 2.71 V against 2.5 V), its pedestal change at four fast crossings (0.103 to 0.141%) and its step
 pedestal at all eight; these are listed in `signoff/pending`. `make boundary-seeds` runs the
-boundary bench over 30 seeds at each corner (`doc/boundary_seeds.md`). It was run at tt alone,
-on commit `98f3d6a`, before this session's changes to the sampler, the trim DAC's extraction and
-the model's fit: 28 of 30 seeds met the 0.5 LSB row (0.11 to 0.46 LSB), seed 9 ended at 0.72 LSB
-with a comparator offset of -14.6 mV, and seed 11 (+12.0 mV) stopped in the characterisation.
-Both offsets lie outside the -10 to +9 mV that the calibration level serves. A run at all three
-corners on the present design was started and stopped unfinished, to leave the machine to the CI
-runs, so slow_cold and fast_hot have no 30-seed record yet.
+boundary bench over 30 seeds at each corner. Its run on commit `05925b1` (the design of the
+results above) covered slow_cold alone (`doc/boundary_seeds.md`) and was stopped before fast_hot
+for lack of time. Of 30 seeds, 20 met the 0.5 LSB row (0.16 to 0.48 LSB) and model_agreement held
+at every seed that gave a figure (0.13 to 0.20 LSB). Seeds 9, 11 and 28 missed (0.62, 0.58 and
+0.87 LSB) with comparator offsets of +12.9, +11.9 and -10.6 mV, outside the range that the
+calibration level serves. Seven seeds stopped in the characterisation, where the operating point
+for .noise settled off the servo's target. An earlier run at tt alone, on commit `98f3d6a`
+before this session's changes, is kept in `doc/boundary_seeds_tt.md` (28 of 30 met).
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works

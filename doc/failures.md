@@ -402,3 +402,10 @@ VDDL's current or on the CS stage's cascode node (fast_hot seed 3 and slow_cold 
 in `signoff sim ... boundary --corner slow_cold,fast_hot`), also with the sampler of the third
 attempt. ngspice's cshunt option now puts 10 aF on every node of the boundary deck, far below
 any node's own capacitance, and the stopped run at slow_cold seed 4 then ran through.
+
+**Operating point for .noise off its target at slow_cold.** In the 30-seed run at slow_cold on
+commit 05925b1, seven seeds stopped in the characterisation: the operating point taken for the
+model's trip noise, with the servo on out1, settled 0.23 to 0.68 V off its target. The five
+seeds of CI did not meet it. The noise bench met the same failure at -40 C and was mended by
+starting with the rail boost off and more Newton iterations; the boundary deck has not had that
+change yet.
