@@ -69,7 +69,7 @@ convert: all
 SWEEP_CORES ?=
 
 # Run the boundary bench over 30 seeds at each corner, outside CI, and record
-# every seed's figures, misses too, in doc/boundary_seeds.md
+# every seed's figures, misses too, in doc/boundary_seeds_CORNER.md
 SEED_COUNT ?= 30
 SEED_CORNERS ?= tt slow_cold fast_hot
 boundary-seeds: all
@@ -78,9 +78,9 @@ boundary-seeds: all
 		$(SIGNOFF) sim signoff/column.toml boundary --corner $$corner --samples $(SEED_COUNT) $(SWEEP_CORES) \
 			--out build/seeds/$$corner > build/seeds/$$corner.log 2>&1; \
 		tail -n 5 build/seeds/$$corner.log; \
+		$(TCLSH) scripts/seed_table.tcl doc/boundary_seeds_$$corner.md \
+			"make boundary-seeds SEED_CORNERS=$$corner" build/seeds/$$corner || exit 1; \
 	done
-	$(TCLSH) scripts/seed_table.tcl doc/boundary_seeds.md "make boundary-seeds SEED_CORNERS='$(SEED_CORNERS)'" \
-		$(addprefix build/seeds/,$(SEED_CORNERS))
 
 # Run each block's shortest bench once at the crossed corners, outside CI,
 # and record the figures, failures too, in doc/crossed_corners.md
