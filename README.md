@@ -175,24 +175,32 @@ extraction and their own benches, about 7 core-minutes) and the planted faults t
 
 The longer sweeps are make targets outside CI, and each writes its results, misses too, to
 `doc/`. `make crossed-corners` runs each block's shortest bench at the crossed corners of
-`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on 2026-12-21, on the schematic of
-commit `b606c29` (new timing, sampler rail of 6.25 uA), found noise, delay, the trim range and
-the decision margin (14.6 to 17.9 mV) inside their rows at all eight crossings, the sampler's
-drift within 0.05 LSB everywhere, and the column converting a CDS of 499 to 501 for an ideal 500
-at seven. At slow_hot the convert bench stopped in its characterisation, because the fine
-table's servo missed five points in both of its sweeps. The deck now sweeps a third time in the
-other direction, and the same bench then converted 500 at slow_hot (commit `77498de`, see
-`doc/failures.md`, Benches). The sampler still misses its gate oxide at 3.6 V and -40 C (2.60 and
-2.71 V against 2.5 V), its pedestal change at four fast crossings (0.103 to 0.141%) and its step
-pedestal at all eight; these are listed in `signoff/pending`. `make boundary-seeds` runs the
-boundary bench over 30 seeds at each corner. Its run on commit `05925b1` (the design of the
-results above) covered slow_cold alone (`doc/boundary_seeds.md`) and was stopped before fast_hot
-for lack of time. Of 30 seeds, 20 met the 0.5 LSB row (0.16 to 0.48 LSB) and model_agreement held
-at every seed that gave a figure (0.13 to 0.20 LSB). Seeds 9, 11 and 28 missed (0.62, 0.58 and
-0.87 LSB) with comparator offsets of +12.9, +11.9 and -10.6 mV, outside the range that the
-calibration level serves. Seven seeds stopped in the characterisation, where the operating point
-for .noise settled off the servo's target. An earlier run at tt alone, on commit `98f3d6a`
-before this session's changes, is kept in `doc/boundary_seeds_tt.md` (28 of 30 met).
+`sweeps/crossed.toml` (`doc/crossed_corners.md`). Its run on commit `34d69f4` (the design of the
+results above, with the pulsed rail boost) found noise (93.9 to 128.9 uV), delay (26.2 to
+39.1 ns), the trim range and monotonic tail, the decision margin (14.5 to 17.9 mV), the sampler's
+pedestal (at most 0.83 mV), its change (at most 0.071%) and its drift (at most 0.038 LSB) inside
+their rows at all eight crossings. The sampler's step pedestal reads 0.035 to 0.316 LSB against
+0.03, worst where devices and passives are skewed apart, and its gate oxide reaches 2.59 and
+2.70 V at 3.6 V and -40 C against 2.5 V. The convert bench converted a CDS of 500 or 501 for an
+ideal 500 at four crossings and stopped in its characterisation at the other four, because the
+operating point for .noise settled off the servo's target. These are listed in `signoff/pending`.
+
+`make boundary-seeds` runs the boundary bench over 30 seeds at each corner and writes one record
+a corner (`doc/boundary_seeds_tt.md`, `doc/boundary_seeds_slow_cold.md`,
+`doc/boundary_seeds_fast_hot.md`). The tt and fast_hot records come from commit `34d69f4` and the
+slow_cold record from commit `05925b1`, both the design of the results above.
+
+| Corner | Seeds with a figure | boundary_error met | Calibrated range (LSB) | model_agreement (LSB) | No figure |
+|---|---|---|---|---|---|
+| tt | 29 | 25 | 0.16 to 2.96 | 0.14 to 0.18 | seed 16 |
+| slow_cold | 23 | 20 | 0.16 to 0.87 | 0.13 to 0.20 | seeds 7, 10, 12, 16, 18, 22, 24 |
+| fast_hot | 29 | 26 | 0.10 to 4.36 | 0.18 to 0.21 | seed 16 |
+
+Every miss is a comparator whose offset lies near or beyond the -10 to +9 mV that one calibration
+level serves (from -12.7 to +13.4 mV over these records), so that a forced residue leaves the
+fine range. Seed 16 at tt and fast_hot stopped because its mid-code holds' residue fell just
+below the fine table's grid, and the seven slow_cold seeds stopped where the operating point for
+.noise settled off the servo's target.
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works
