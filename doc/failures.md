@@ -409,3 +409,12 @@ model's trip noise, with the servo on out1, settled 0.23 to 0.68 V off its targe
 seeds of CI did not meet it. The noise bench met the same failure at -40 C and was mended by
 starting with the rail boost off and more Newton iterations; the boundary deck has not had that
 change yet.
+
+**Operating point for .noise off the servo's target.** The characterisation's .noise point
+takes the same servo approach as the fine table, and at the crossed corners fast_cold,
+slow_cold_high, fast_slow_passives and slow_n_fast_p of commit 34d69f4 it settled 0.14 to
+0.61 V off the target, so the convert bench stopped there. Seven slow_cold seeds of the
+30-seed record stopped the same way. The node sets and added Newton iterations that mended
+the noise bench were not carried into the boundary deck. Not fixed yet: the operating point
+for .noise must be the dc solution at the trip rather than a servo's, and both cases are
+listed in `signoff/pending`.
