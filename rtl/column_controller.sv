@@ -55,7 +55,8 @@ module column_controller #(
   logic [6:0] cycle;
   logic       reset_pass;
   logic [4:0] coarse_step;
-  logic [6:0] fine_count;
+  logic       fine_tripped;
+  logic [5:0] fine_count;
   logic [6:0] final_count;
   logic [9:0] reset_code;
 
@@ -108,9 +109,12 @@ module column_controller #(
 
   // Take the last fine sample from comp itself
   // The edge that ends cycle 95 also stores the code, so its count cannot
-  // wait for the fine_count register.
-  assign final_count = (last_cycle && fine_count == NO_FINE_TRIP && !comp && armed)
-                       ? LAST_CYCLE - FIRST_FINE_CYCLE : fine_count;
+  // wait for the trip flag. comp therefore reaches the code, the CDS and the
+  // search's registers through the adders at that edge, and a comp edge
+  // inside their setup window can split their bits.
+  assign final_count = fine_tripped ? {1'b0, fine_count}
+                     : (last_cycle && !comp && armed) ? LAST_CYCLE - FIRST_FINE_CYCLE
+                     : NO_FINE_TRIP;
 
   // Combine coarse step and fine count
   assign next_code = clip_code($signed({2'b00, coarse_step, 5'b00000}) + CODE_OFFSET
@@ -281,6 +285,11 @@ module column_controller #(
   // Sample the comparator on the rising edge
   // The ramps step 5 ns after the edge, so the comparator has 20 ns for each
   // decision and the sampler opens before the staircase moves on.
+  // comp is asynchronous to the clock, so each decision is sampled by one
+  // flip-flop alone, hold_l for the coarse step and fine_tripped for the fine
+  // count. coarse_step and fine_count follow the cycle until their flag is
+  // set, because registers that took comp through paths of different delay
+  // could split one comp edge between their bits.
   // hold_l doubles as the coarse decision flag, because it rises only with the
   // first trip and falls only after the last fine sample. A forced hold rises
   // on its step whatever comp shows, and can leave comp low when the fine
@@ -290,22 +299,27 @@ module column_controller #(
     if (!rst_n) begin
       hold_l <= 1'b0;
       coarse_step <= 5'd0;
-      fine_count <= NO_FINE_TRIP;
+      fine_tripped <= 1'b0;
+      fine_count <= 6'd0;
       armed <= 1'b0;
     end else if (busy) begin
       if (coarse_phase) begin
-        fine_count <= NO_FINE_TRIP;
+        fine_tripped <= 1'b0;
         armed <= !forced;
-        if (!hold_l && (forced ? cycle[4:0] == forced_step + {4'd0, upper}
-                               : (comp || cycle == LAST_COARSE_CYCLE))) begin
+        if (!hold_l) begin
           coarse_step <= cycle[4:0];
-          hold_l <= 1'b1;
+          if (forced ? cycle[4:0] == forced_step + {4'd0, upper}
+                     : (comp || cycle == LAST_COARSE_CYCLE))
+            hold_l <= 1'b1;
         end
       end else begin
         if (comp)
           armed <= 1'b1;
-        if (fine_count == NO_FINE_TRIP && !comp && armed)
-          fine_count <= cycle - FIRST_FINE_CYCLE;
+        if (!fine_tripped) begin
+          fine_count <= 6'(cycle - FIRST_FINE_CYCLE);
+          if (!comp && armed)
+            fine_tripped <= 1'b1;
+        end
         if (cycle == LAST_CYCLE)
           hold_l <= 1'b0;
       end
