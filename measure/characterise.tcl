@@ -306,18 +306,166 @@ proc ::measure::characterise::pedestal_table {measured} {
     return $result
 }
 
+# Plan of single holds
+# Returns a dict with the clock period and the holds, each a {step level
+# fine_start fine_end where} list, where naming its plan line.
+proc ::measure::characterise::read_hold_plan {path} {
+    variable steps
+    set lines [::measure::plan::lines $path]
+    lassign $lines line_number fields
+    set where "$path:$line_number"
+    if {[llength $fields] != 2 || [lindex $fields 0] ne "period"} {
+        error "$where: expected period and a time, got: $fields"
+    }
+    set period [::measure::plan::number $where [lindex $fields 1]]
+    if {$period <= 0} {
+        error "$where: period $period is not positive"
+    }
+    set holds {}
+    foreach {line_number fields} [lrange $lines 2 end] {
+        set where "$path:$line_number"
+        if {[llength $fields] != 5 || [lindex $fields 0] ne "hold"} {
+            error "$where: expected hold, step, level, fine start and fine end, got: $fields"
+        }
+        set step [::measure::plan::integer $where [lindex $fields 1]]
+        if {$step < 0 || $step >= $steps} {
+            error "$where: step $step is not one of 0 to [expr {$steps - 1}]"
+        }
+        set level [::measure::plan::number $where [lindex $fields 2]]
+        set start [::measure::plan::number $where [lindex $fields 3]]
+        set end [::measure::plan::number $where [lindex $fields 4]]
+        if {$end <= $start} {
+            error "$where: fine window ends before it starts"
+        }
+        lappend holds [list $step $level $start $end $where]
+    }
+    if {[llength $holds] == 0} {
+        error "$path: no hold lines"
+    }
+    return [dict create period $period holds $holds]
+}
+
+# Residue at which the fine table gives a fine input, interpolated
+# The inverse of fine_at; the row must rise along the grid.
+proc ::measure::characterise::residue_at {table code fine_mv} {
+    variable residues_mv
+    set row [dict get $table $code]
+    set last [expr {[llength $residues_mv] - 1}]
+    for {set slot 0} {$slot < $last} {incr slot} {
+        if {[lindex $row [expr {$slot + 1}]] <= [lindex $row $slot]} {
+            error "fine table at code $code does not rise between [lindex $residues_mv $slot] and [lindex $residues_mv [expr {$slot + 1}]] mV"
+        }
+    }
+    if {$fine_mv < [lindex $row 0] || $fine_mv > [lindex $row $last]} {
+        error "fine input [format %.3f $fine_mv] mV at code $code is outside the table"
+    }
+    for {set slot 0} {$slot < $last} {incr slot} {
+        if {$fine_mv <= [lindex $row [expr {$slot + 1}]]} break
+    }
+    set r0 [lindex $residues_mv $slot]
+    set r1 [lindex $residues_mv [expr {$slot + 1}]]
+    set u0 [lindex $row $slot]
+    set u1 [lindex $row [expr {$slot + 1}]]
+    return [expr {$r0 + ($r1 - $r0) * ($fine_mv - $u0) / ($u1 - $u0)}]
+}
+
+# Residue of every hold as the comparator sees it
+# The trip less the fine delay gives the fine input at the static trip, and
+# the fine table at the code gives the residue that it answers. Returns one
+# residue a hold, in mV.
+proc ::measure::characterise::seen_residues {plan holds table code delay_ns} {
+    variable fine_start_mv
+    variable fine_step_mv
+    set period [dict get $plan period]
+    set result {}
+    foreach hold $holds {
+        set static [expr {[dict get $hold trip] - $delay_ns * 1e-9}]
+        set fine_mv [expr {($static - [dict get $hold fine_start]) / $period * $fine_step_mv - $fine_start_mv}]
+        lappend result [residue_at $table $code $fine_mv]
+    }
+    return $result
+}
+
+# Held level and coarse gain at every step as the comparator sees them
+# Each step must be held twice, with the pixel at two levels at least 8 mV
+# apart. The line through the two seen residues against the pixel gives
+# the step's gain against the fine table's level, and its held level at the
+# trip. Returns a dict from step to {pedestal_mv gain}, the held level less
+# the staircase.
+proc ::measure::characterise::step_lines {holds residues} {
+    variable steps
+    set points [dict create]
+    foreach hold $holds residue $residues {
+        dict lappend points [dict get $hold step] [list [expr {[dict get $hold level] * 1000.0}] $residue]
+    }
+    set result [dict create]
+    for {set step 0} {$step < $steps} {incr step} {
+        if {![dict exists $points $step] || [llength [dict get $points $step]] != 2} {
+            error "step $step is not held exactly twice"
+        }
+        lassign [dict get $points $step] first second
+        lassign $first pixel_a seen_a
+        lassign $second pixel_b seen_b
+        if {abs($pixel_a - $pixel_b) < 8.0} {
+            error "the two holds at step $step place the pixel [format %.3f [expr {abs($pixel_a - $pixel_b)}]] mV apart"
+        }
+        set gain [expr {($seen_b - $seen_a) / ($pixel_a - $pixel_b)}]
+        if {$gain <= 0} {
+            error "the seen residue at step $step does not fall as the pixel rises"
+        }
+        set pedestal [expr {$seen_a / $gain - ([staircase_v $step] * 1000.0 - $pixel_a)}]
+        dict set result $step [list $pedestal $gain]
+    }
+    return $result
+}
+
+# Overdrive that a coarse decision needs within 12.5 ns, from single holds
+# Only holds whose pixel lies less than one step below the held step are
+# read, because the staircase passes the pixel at that step, and only a rise
+# within the step is a coarse decision.
+proc ::measure::characterise::step_decision_mv {plan times comp rise_offset_mv} {
+    variable decision_time
+    variable step_mv
+    set threshold [expr {[tcl::mathfunc::max {*}$comp] / 2.0}]
+    set period [dict get $plan period]
+    set estimates {}
+    foreach hold [dict get $plan holds] {
+        lassign $hold step level start
+        set overdrive [expr {([staircase_v $step] - $level) * 1000.0 - $rise_offset_mv}]
+        if {$overdrive < 0.5 || $overdrive >= $step_mv} continue
+        set step_time [expr {$start - (32 - $step) * $period}]
+        set rise [::measure::trips::crossing $times $comp $threshold $step_time \
+                      [expr {$step_time + $period}] rising]
+        if {$rise eq ""} continue
+        lappend estimates [expr {$overdrive * ($rise - $step_time) / $decision_time}]
+    }
+    if {[llength $estimates] == 0} {
+        error "no coarse decision in the holds to estimate its overdrive"
+    }
+    return [::measure::plan::mean $estimates]
+}
+
 # Write the model's parameter file
+# parameters may hold generator, the script named in the file's header,
+# pedestal_note, the comment above the pedestals, and coarse_gain.
 proc ::measure::characterise::write_parameters {path parameters table} {
     variable residues_mv
     variable codes
+    set parameters [dict merge {
+        generator scripts/boundary_bench.tcl
+        pedestal_note "pedestals between and beyond the measured steps are interpolated"
+    } $parameters]
     set channel [open $path w]
-    puts $channel "# Column model parameters, generated by scripts/boundary_bench.tcl from the"
+    puts $channel "# Column model parameters, generated by [dict get $parameters generator] from the"
     puts $channel "# characterisation of the column's own devices; do not edit"
     foreach name {corner seed offset_mv decision_mv fine_delay_ns noise_uv ktc_uv} {
         puts $channel "$name [dict get $parameters $name]"
     }
-    puts $channel "# pedestals between and beyond the measured steps are interpolated"
+    puts $channel "# [dict get $parameters pedestal_note]"
     puts $channel "pedestal_mv [join [lmap value [dict get $parameters pedestal_mv] {format %.5f $value}]]"
+    if {[dict exists $parameters coarse_gain]} {
+        puts $channel "coarse_gain [join [lmap value [dict get $parameters coarse_gain] {format %.6f $value}]]"
+    }
     puts $channel "residue_mv [join $residues_mv]"
     for {set code 0} {$code < $codes} {incr code} {
         puts $channel "fine_mv $code [join [lmap value [dict get $table $code] {format %.5f $value}]]"

@@ -27,6 +27,7 @@ module column_model (
   real   noise_uv;
   real   ktc_uv;
   real   pedestal_mv [STEPS];
+  real   coarse_gain [STEPS];
   real   residue_mv [];
   real   fine_table [];
 
@@ -98,7 +99,9 @@ module column_model (
 
   // Decide on the held level against the fine ramp
   // comp rises by the coarse decision law when the fine input lies above
-  // its trip, and falls fine_delay_ns after the ramp reaches the trip. A
+  // its trip, and falls fine_delay_ns after the ramp reaches the trip. The
+  // fine table holds the coarse pair's gain at its own level, so the residue
+  // is scaled by the pair's gain at the held step against that level. A
   // comparator that is low when the ramp starts may not rise before the
   // first fine sample, which is what limits the lowest usable residue.
   task automatic decide_held();
@@ -107,7 +110,8 @@ module column_model (
     real reach_ns;
     real rise_ns;
     token++;
-    trip_mv = vref_mv - trip_below_vref(held_mv - pixel_mv + trip_noise_mv, trim);
+    trip_mv = vref_mv - trip_below_vref(coarse_gain[held_step] * (held_mv - pixel_mv) + trip_noise_mv,
+                                        trim);
     above_mv = fine_mv + fine_slope * ($realtime - fine_since_ns) - trip_mv;
     if (above_mv <= 0.0)
       reach_ns = 0.0;

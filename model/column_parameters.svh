@@ -107,10 +107,15 @@ task read_parameters(input string path);
   file = $fopen(path, "r");
   if (file == 0)
     $fatal(1, "column_model: cannot open parameter file %s", path);
+
   for (int i = 0; i < TRIM_CODES; i++)
     fine_count[i] = -1;
   line_number = 0;
   points = 0;
+
+  // Take the coarse gain as 1 at every step unless the file gives it
+  foreach (coarse_gain[i])
+    coarse_gain[i] = 1.0;
 
   // Read each line by its name
   while (!$feof(file)) begin
@@ -163,6 +168,10 @@ task read_parameters(input string path);
         expect_count(where, name, words.size(), STEPS);
         foreach (words[i])
           pedestal_mv[i] = number_in(where, name, words[i], -30.0, 30.0);
+    end else if (name == "coarse_gain") begin
+        expect_count(where, name, words.size(), STEPS);
+        foreach (words[i])
+          coarse_gain[i] = number_in(where, name, words[i], 0.5, 2.0);
     end else if (name == "residue_mv") begin
         if (words.size() < 2 || words.size() > 256)
           $fatal(1, "%s: residue_mv has %0d values, expected 2 to 256", where, words.size());

@@ -85,14 +85,22 @@ proc ::calibration::run_deck {folder title body} {
 proc ::calibration::boundary_deck {folder code characterise conversions below_mv} {
     global root
     set body [join [list \
+        [column_lines $code $characterise $conversions $below_mv] \
+        ".include [file join $root benches boundary_holds.inc]" \
+        ".include [file join $root benches boundary_control.inc]"] \n]
+    run_deck $folder "boundary holds at trim code $code" $body
+}
+
+# Column, parameters and circuit lines that every forced-hold deck shares
+proc ::calibration::column_lines {code characterise conversions below_mv} {
+    global root
+    return [join [list \
         ".include [file join $root analog column.spice]" \
         ".param trim_code=$code" \
         ".param below=[format %.4f [expr {$below_mv / 1000.0}]]" \
         ".param characterise=$characterise" \
         ".param conversions=$conversions" \
-        ".include [file join $root benches boundary_circuit.inc]" \
-        ".include [file join $root benches boundary_control.inc]"] \n]
-    run_deck $folder "boundary holds at trim code $code" $body
+        ".include [file join $root benches boundary_circuit.inc]"] \n]
 }
 
 # Forced holds of one boundary run
@@ -114,6 +122,7 @@ proc ::calibration::report_pairs {label pairs} {
 # Returns a dict: static (the static trips), untrimmed (the forced pairs at
 # the mid code) and parameters (the parameter file's path).
 proc ::calibration::characterise {folder conversions} {
+    variable script
     variable mid_code
     variable fit_below_mv
     set run [file join $folder characterise]
@@ -145,7 +154,8 @@ proc ::calibration::characterise {folder conversions} {
                       [dict get $hold residue_mv] [dict get $hold delay_ns]]
     }
     set decision [::measure::characterise::decision_mv $plan $times $comp $rise_offset_mv]
-    set parameters [dict create corner [setting SIGNOFF_CORNER] seed [seed] \
+    set parameters [dict create generator scripts/$script.tcl \
+                        corner [setting SIGNOFF_CORNER] seed [seed] \
                         offset_mv [format %.4f $rise_offset_mv] \
                         decision_mv [format %.3f $decision] \
                         fine_delay_ns [format %.3f [::measure::plan::mean $delays]] \
@@ -211,4 +221,117 @@ proc ::calibration::search {folder parameter_file {offset_mv 0.0}} {
         progress "found trim code $found"
     }
     return $result
+}
+
+# Hold and pixel sources for two forced holds at every step
+# Hold n (conversion n + 1) is at step n / 2, with the pixel below_mv below
+# step n / 2 - 1 for even n and below step n / 2 for odd n, so that each
+# step is seen near both ends of the fine range. Consecutive holds at k and
+# k + 1 share one pixel level, as in the boundary bench's pairs. Conversion
+# 0 repeats hold 0 and is not read, so that every hold read follows the
+# release of a conversion, as in a sweep.
+proc ::calibration::step_holds {steps} {
+    set hold [list "vhold hold_logic 0 pwl(" "+ 0 0"]
+    set pixel [list "vpixel pixel_source 0 dc {level_middle} ac 1 pwl(" "+ 0 {level_middle}"]
+    set previous "{level_middle}"
+    for {set conversion 0} {$conversion <= 2 * $steps} {incr conversion} {
+        set index [expr {max($conversion - 1, 0)}]
+        set step [expr {$index / 2}]
+        set below_step [expr {$step - 1 + $index % 2}]
+        lappend hold "+ {hold_on($conversion, $step)} 0 {hold_on($conversion, $step) + 200p} {vddl}" \
+            "+ {hold_off($conversion)} {vddl} {hold_off($conversion) + 200p} 0"
+        set level "{0.53 + 0.032*($below_step) - below}"
+        lappend pixel "+ {first + $conversion*span + 1n} $previous {first + $conversion*span + 3n} $level"
+        set previous $level
+    }
+    lappend hold "+ )"
+    lappend pixel "+ )"
+    return [join [concat [list "* a lead conversion, then two forced holds at every step"] $hold \
+                      [list "* pixel below step k - 1, then below step k"] $pixel] \n]
+}
+
+# Characterise the column for the linearity bench
+# Every step is held twice at the mid code, in consecutive conversions after
+# a lead conversion, with residues near 8 and 40 mV. The trip time, the fine
+# table and the fine delay give each hold's residue as the comparator sees
+# it, and the two at a step give its held level at the trip and its coarse
+# gain, which the model takes as tables. Returns a dict: static, holds (as
+# measure::characterise::holds gives them, with seen_residue_mv added),
+# untrimmed (the boundary pairs within the holds), lines (step to
+# {pedestal_mv gain}) and parameters.
+proc ::calibration::characterise_steps {folder} {
+    global root
+    variable script
+    variable mid_code
+    variable fit_below_mv
+    set steps $::measure::characterise::steps
+    set run [file join $folder characterise]
+    set body [join [list [column_lines $mid_code 1 [expr {2 * $steps + 1}] $fit_below_mv] \
+                        [step_holds $steps] \
+                        ".include [file join $root benches linearity_control.inc]"] \n]
+    run_deck $run "linearity holds at trim code $mid_code" $body
+
+    # Read the static trips and the fine table
+    set static [::measure::characterise::read_static [file join $run static.txt]]
+    set tables [list [file join $run fine_table.txt]]
+    foreach name {fine_table_again.txt fine_table_reverse.txt} {
+        if {[file exists [file join $run $name]]} {
+            lappend tables [file join $run $name]
+        }
+    }
+    set table [::measure::characterise::read_fine_tables $tables]
+
+    # Read every hold at its trip
+    set plan [::measure::characterise::read_hold_plan [file join $run plan.txt]]
+    set columns [::measure::wrdata::read_columns [file join $run trips.txt] {time comp xcol.hold}]
+    set times [dict get $columns time]
+    set comp [dict get $columns comp]
+    set holds [::measure::characterise::holds $plan $times $comp [dict get $columns xcol.hold] $table $mid_code]
+    set delay_ns [::measure::plan::mean [lmap hold $holds {dict get $hold delay_ns}]]
+    set residues [::measure::characterise::seen_residues $plan $holds $table $mid_code $delay_ns]
+    set lines [::measure::characterise::step_lines $holds $residues]
+    set seen_holds {}
+    foreach hold $holds residue $residues {
+        dict set hold seen_residue_mv $residue
+        lappend seen_holds $hold
+    }
+    foreach {first second} $seen_holds {
+        lassign [dict get $lines [dict get $first step]] pedestal gain
+        progress [format "step %d: residues %.3f and %.3f mV seen, %.3f and %.3f mV at the hold node; held level %+.3f mV, gain %.4f" \
+                      [dict get $first step] [dict get $first seen_residue_mv] \
+                      [dict get $second seen_residue_mv] [dict get $first residue_mv] \
+                      [dict get $second residue_mv] $pedestal $gain]
+    }
+
+    # The pairs at k and k + 1 that share a pixel are boundaries at the mid code
+    set pairs {}
+    foreach {lower upper} [lrange [dict get $plan holds] 1 end-1] {
+        lappend pairs $lower $upper
+    }
+    set untrimmed [::measure::trips::pairs [dict create period [dict get $plan period] holds $pairs] $times $comp]
+
+    # Gather the model's parameters
+    set rise_offset_mv [expr {[dict get $static rise_offset_v] * 1000.0}]
+    set decision [::measure::characterise::step_decision_mv $plan $times $comp $rise_offset_mv]
+    set pedestals {}
+    set gains {}
+    for {set step 0} {$step < $steps} {incr step} {
+        lassign [dict get $lines $step] pedestal gain
+        lappend pedestals $pedestal
+        lappend gains $gain
+    }
+    set parameters [dict create generator scripts/$script.tcl \
+                        pedestal_note "held level at the trip and coarse gain at every step, as the comparator sees them" \
+                        corner [setting SIGNOFF_CORNER] seed [seed] \
+                        offset_mv [format %.4f $rise_offset_mv] \
+                        decision_mv [format %.3f $decision] \
+                        fine_delay_ns [format %.3f $delay_ns] \
+                        noise_uv [format %.1f [::measure::characterise::noise_uv $static]] \
+                        ktc_uv [format %.1f [::measure::characterise::ktc_uv [setting SIGNOFF_TEMP]]] \
+                        pedestal_mv $pedestals coarse_gain $gains]
+    set path [::measure::characterise::write_parameters [file join $folder model_parameters.txt] \
+                  $parameters $table]
+    progress [format "offset %.3f mV, decision %.2f mV, fine delay %.2f ns, noise %.1f uV, parameters in %s" \
+                  $rise_offset_mv $decision $delay_ns [dict get $parameters noise_uv] [file tail $path]]
+    return [dict create static $static holds $seen_holds untrimmed $untrimmed lines $lines parameters $path]
 }

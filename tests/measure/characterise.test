@@ -257,4 +257,142 @@ test characterise-5.1 {the parameter file holds every line once} -body {
     list [dict get $counts fine_mv] [dict get $counts pedestal_mv] [dict get $counts seed] [lindex $row 2]
 } -result {64 1 1 21.96000}
 
+# Holds at every step
+test characterise-6.1 {a plan of single holds is read} -body {
+    set path [write_text $folder/step_plan.txt "period 2.5e-08\nhold 0 0.49 1.0e-06 2.6e-06\nhold 31 1.514 3.4e-06 5.0e-06\n"]
+    set plan [::measure::characterise::read_hold_plan $path]
+    list [dict get $plan period] [lmap hold [dict get $plan holds] {lrange $hold 0 1}]
+} -result {2.5e-8 {{0 0.49} {31 1.514}}}
+
+test characterise-6.2 {a step beyond the staircase fails} -body {
+    ::measure::characterise::read_hold_plan [write_text $folder/step_plan.txt "period 2.5e-08\nhold 32 1.5 1.0e-06 2.6e-06\n"]
+} -returnCodes error -match glob -result {*step 32 is not one of 0 to 31}
+
+test characterise-6.3 {a garbled hold fails} -body {
+    ::measure::characterise::read_hold_plan [write_text $folder/step_plan.txt "period 2.5e-08\nhold 3 0.6O 1.0e-06 2.6e-06\n"]
+} -returnCodes error -match glob -result {*0.6O is not a number}
+
+test characterise-6.4 {a plan without holds fails} -body {
+    ::measure::characterise::read_hold_plan [write_text $folder/step_plan.txt "period 2.5e-08\n"]
+} -returnCodes error -match glob -result {*no hold lines}
+
+# The ideal table at code 40 gives u = 1.04 r - 3 mV
+test characterise-6.5 {the residue that a fine input answers} -body {
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    list [rounded [::measure::characterise::residue_at $table 40 17.8]] \
+        [rounded [::measure::characterise::residue_at $table 32 -11.0]] \
+        [rounded [::measure::characterise::residue_at $table 0 44.04]]
+} -result {20.000 -8.000 56.000}
+
+test characterise-6.6 {a fine input outside the table fails} -body {
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    ::measure::characterise::residue_at $table 32 53.5
+} -returnCodes error -match glob -result {*outside the table}
+
+test characterise-6.7 {a table that does not rise fails} -body {
+    ::measure::characterise::residue_at {32 {-11 5 5 37 53}} 32 10.0
+} -returnCodes error -match glob -result {*does not rise between 8 and 24 mV}
+
+# A trip 30 ns after the static trip of a 20 mV residue at code 32, where the
+# ideal table gives 17 mV of fine input, and one of 40 mV
+test characterise-6.8 {the residue of a hold as the comparator sees it} -body {
+    global period
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    set holds {}
+    foreach residue {20.0 40.0} {
+        set trip [expr {1e-6 + (8.0 + $residue - 3.0) / 0.98 * $period + 30e-9}]
+        lappend holds [dict create step 5 fine_start 1e-6 trip $trip]
+    }
+    lmap value [::measure::characterise::seen_residues [dict create period $period] $holds $table 32 30.0] {
+        rounded $value
+    }
+} -result {20.000 40.000}
+
+# Seen residues of a step with gain 1 + step/1000 and held level -0.5 +
+# step/100 mV, with a kink of 0.8 mV at step 3. Hold a of each step has its
+# pixel 40 mV below the step and hold b 8 mV below.
+proc step_holds {{order ab}} {
+    set holds {}
+    set residues {}
+    for {set step 0} {$step < 32} {incr step} {
+        set gain [expr {1.0 + $step / 1000.0}]
+        set held [expr {-0.5 + $step / 100.0 + ($step == 3 ? 0.8 : 0.0)}]
+        set stair [expr {530.0 + 32.0 * $step}]
+        set entries {}
+        foreach below {40.0 8.0} {
+            set pixel [expr {$stair - $below}]
+            lappend entries [list [dict create step $step level [expr {$pixel / 1000.0}]] \
+                                 [expr {$gain * ($stair + $held - $pixel)}]]
+        }
+        if {$order eq "ba"} {
+            set entries [lreverse $entries]
+        }
+        foreach entry $entries {
+            lappend holds [lindex $entry 0]
+            lappend residues [lindex $entry 1]
+        }
+    }
+    return [list $holds $residues]
+}
+
+proc line_figures {lines} {
+    set result {}
+    foreach step {0 3 4 31} {
+        lassign [dict get $lines $step] held gain
+        lappend result $step [rounded $held] [format %.4f $gain]
+    }
+    return $result
+}
+
+test characterise-6.9 {held level and gain at every step} -body {
+    line_figures [::measure::characterise::step_lines {*}[step_holds ab]]
+} -result {0 -0.500 1.0000 3 0.330 1.0030 4 -0.460 1.0040 31 -0.190 1.0310}
+
+test characterise-6.10 {the two holds of a step may come in either order} -body {
+    line_figures [::measure::characterise::step_lines {*}[step_holds ba]]
+} -result {0 -0.500 1.0000 3 0.330 1.0030 4 -0.460 1.0040 31 -0.190 1.0310}
+
+test characterise-6.11 {a step held once fails} -body {
+    lassign [step_holds] holds residues
+    ::measure::characterise::step_lines [lrange $holds 0 end-1] [lrange $residues 0 end-1]
+} -returnCodes error -result {step 31 is not held exactly twice}
+
+test characterise-6.12 {two holds at one pixel level fail} -body {
+    lassign [step_holds] holds residues
+    set holds [lreplace $holds 0 0 [dict create step 0 level 0.522]]
+    ::measure::characterise::step_lines $holds $residues
+} -returnCodes error -match glob -result {the two holds at step 0 place the pixel 0.000 mV apart}
+
+# Comp rises 10 ns after step 5 with the pixel 8 mV below it, and 10 ns after
+# step 4 with the pixel 40 mV below step 5, which is not read
+proc read_single_holds {run} {
+    set plan [::measure::characterise::read_hold_plan [file join $run plan.txt]]
+    set columns [::measure::wrdata::read_columns [file join $run trips.txt] {time comp xcol.hold}]
+    return [list $plan $columns]
+}
+
+test characterise-6.13 {the coarse decision's overdrive from single holds} -body {
+    set run [write_holds single {{5 0.682 0.6895 30 5} {5 0.650 0.6895 34 4}}]
+    lassign [read_single_holds $run] plan columns
+    list [rounded [::measure::characterise::step_decision_mv $plan [dict get $columns time] [dict get $columns comp] 0.0]] \
+        [rounded [::measure::characterise::step_decision_mv $plan [dict get $columns time] [dict get $columns comp] 2.0]]
+} -result {6.400 4.800}
+
+test characterise-6.14 {single holds with no usable decision fail} -body {
+    set run [write_holds single_none {{5 0.650 0.6895 34 4}}]
+    lassign [read_single_holds $run] plan columns
+    ::measure::characterise::step_decision_mv $plan [dict get $columns time] [dict get $columns comp] 0.0
+} -returnCodes error -match glob -result {no coarse decision*}
+
+test characterise-6.15 {the parameter file names its script and holds the coarse gain} -body {
+    set table [::measure::characterise::read_fine_table [write_fine_table $folder/fine.txt]]
+    set parameters [dict create generator scripts/linearity_bench.tcl pedestal_note "held levels" \
+                        corner tt seed 0 offset_mv 0.0 decision_mv 8.0 fine_delay_ns 32.0 \
+                        noise_uv 224.0 ktc_uv 143.9 pedestal_mv [lrepeat 32 -0.5] \
+                        coarse_gain [lrepeat 32 0.99]]
+    set text [read_text [::measure::characterise::write_parameters $folder/parameters.txt $parameters $table]]
+    list [string match "*generated by scripts/linearity_bench.tcl*" $text] \
+        [regexp -line {^# held levels$} $text] [llength [lindex [regexp -inline -line {^coarse_gain .*$} $text] 0]]
+} -result {1 1 33}
+
 cleanupTests
