@@ -9,6 +9,9 @@ PIXEL ?= 0.970
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/column_controller_cosim.so
 COSIM_SOURCES := rtl/column_controller_cosim.v rtl/column_controller.sv
+COSIM_CALIBRATION_DIR := build/cosim_calibration
+COSIM_CALIBRATION_LIB := $(COSIM_CALIBRATION_DIR)/column_calibration_cosim.so
+COSIM_CALIBRATION_SOURCES := rtl/column_calibration_cosim.v rtl/column_controller.sv
 OXIDE_PROBES := build/column_oxide.inc build/sampler_oxide.inc
 BLOCKS := $(wildcard analog/*.spice)
 PDK_ROOT ?= /opt/pdk
@@ -17,7 +20,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTIONS := layout/trim_dac_extract.tcl
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out $(EXTRACTIONS),$(wildcard layout/*.tcl)))
 
-.PHONY: all cosim probes layout pictures convert test test-measure test-model noise-budget boundary-seeds crossed-corners signoff clean
+.PHONY: all cosim probes layout pictures convert test test-measure test-model noise-budget boundary-seeds crossed-corners cosim-calibration signoff clean
 
 all: cosim probes layout
 
@@ -51,6 +54,14 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -Wall --top-module column_controller_cosim \
 		$(addprefix ../../,$(COSIM_SOURCES))
 	test -f $(COSIM_LIB)
+
+# The calibration bench's wrapper, with 16 pairs a pass
+$(COSIM_CALIBRATION_LIB): $(COSIM_CALIBRATION_SOURCES)
+	rm -rf $(COSIM_CALIBRATION_DIR)
+	mkdir -p $(COSIM_CALIBRATION_DIR)
+	cd $(COSIM_CALIBRATION_DIR) && $(NGSPICE) vlnggen -- -Wall --top-module column_calibration_cosim \
+		$(addprefix ../../,$(COSIM_CALIBRATION_SOURCES))
+	test -f $(COSIM_CALIBRATION_LIB)
 
 build/column_oxide.inc: scripts/oxide_probes.tcl benches/column_fixture.inc $(BLOCKS)
 	mkdir -p build
@@ -95,6 +106,28 @@ crossed-corners: all
 	done
 	$(TCLSH) scripts/crossed_table.tcl doc/crossed_corners.md \
 		$(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
+
+# Calibrate the transistor column at tt from a cold start with the controller
+# co-simulated, outside CI (about an hour of one core), and record the trim
+# code against the model's searches in doc/cosim_calibration.md
+COSIM_RUN ?= build/work/cosim
+cosim-calibration: all $(COSIM_CALIBRATION_LIB)
+	mkdir -p $(dir $(COSIM_RUN))
+	$(SIGNOFF) sim signoff/column.toml cosim_calibration --corner tt --out $(COSIM_RUN) \
+		> $(COSIM_RUN).log 2>&1; status=$$?; tail -n 5 $(COSIM_RUN).log; exit $$status
+	$(TCLSH) scripts/cosim_record.tcl doc/cosim_calibration.md "make cosim-calibration" $(COSIM_RUN)
+
+# Run the controller through the stock OpenROAD flow into build/flow, and
+# draw its routed layout for the documentation, outside CI
+FLOW_GDS := build/flow/results/ihp-sg13g2/column_controller/base/6_final.gds
+.PHONY: flow controller-picture
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): rtl/column_controller.sv measure/flow.tcl $(wildcard flow/*)
+	$(TCLSH) flow/run.tcl
+
+controller-picture: $(FLOW_GDS)
+	$(TCLSH) scripts/klayout_picture.tcl $(FLOW_GDS) doc/controller_layout.png
 
 test-measure:
 	$(TCLSH) tests/suite.tcl tests/measure

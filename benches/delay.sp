@@ -74,5 +74,8 @@ meas tran crossing when v(ramp_fine)=$trip fall=1 from=$start
 meas tran decision when v(comp)=$threshold fall=1 from=$start
 let fine_ns = (decision - crossing)*1e9
 print fine_ns
+
+* keep the decision's waveforms for the datasheet
+wrdata delay_waveforms.txt v(ramp_fine) v(comp)
 .endc
 .end

@@ -89,5 +89,10 @@ noise v(xcolumn.out2) vpixel dec 20 1k 1g
 setplot noise2
 let input_uv = onoise_total/ac1.gain*1e6
 print input_uv
+
+* keep the input-referred spectrum for the datasheet
+setplot noise1
+let input_density = onoise_spectrum/ac1.gain
+wrdata noise_spectrum.txt input_density
 .endc
 .end

@@ -36,9 +36,9 @@ set offset_tolerance 1e-6
     set calibrated [::measure::trips::pairs $plan [dict get $columns time] [dict get $columns comp]]
     ::calibration::report_pairs "trim code $found" $calibrated
 
-    # Compare the model with the transistors. The calibrated holds were not
-    # fitted, so they give the agreement; the fitted holds at the mid code
-    # show the fit alone.
+    # Compare the model with the transistors at both codes. The calibrated
+    # holds were not fitted, so they test the model's prediction; the holds
+    # at the mid code are the fitted ones.
     set agreement [dict create mid 0.0 found 0.0]
     foreach {name pairs} [list mid $untrimmed found $calibrated] {
         foreach pair $pairs {
@@ -57,7 +57,8 @@ set offset_tolerance 1e-6
                                  $calibrated_worst $found $untrimmed_worst]
     ::measure::post::figure error_lsb [expr {abs($calibrated_worst)}]
     ::measure::post::figure untrimmed_lsb [expr {abs($untrimmed_worst)}]
-    ::measure::post::figure agreement_lsb [dict get $agreement found]
+    ::measure::post::figure agreement_lsb [expr {max([dict get $agreement found], [dict get $agreement mid])}]
+    ::measure::post::figure calibrated_agreement_lsb [dict get $agreement found]
     ::measure::post::figure fit_agreement_lsb [dict get $agreement mid]
     ::measure::post::figure trim_code $found %d
     ::measure::post::figure cal_error [dict get $search failed] %d
