@@ -20,7 +20,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACTIONS := layout/trim_dac_extract.tcl
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out $(EXTRACTIONS),$(wildcard layout/*.tcl)))
 
-.PHONY: all cosim probes layout pictures convert test test-measure test-model noise-budget boundary-seeds crossed-corners cosim-calibration signoff clean
+.PHONY: all cosim probes layout pictures convert test test-measure test-model noise-budget boundary-seeds crossed-corners cosim-calibration datasheet-plots signoff clean
 
 all: cosim probes layout
 
@@ -128,6 +128,19 @@ $(FLOW_GDS): rtl/column_controller.sv measure/flow.tcl $(wildcard flow/*)
 
 controller-picture: $(FLOW_GDS)
 	$(TCLSH) scripts/klayout_picture.tcl $(FLOW_GDS) doc/controller_layout.png
+
+# Run the benches behind the datasheet's curves and draw them into doc/,
+# outside CI; the boundary curve reads the 30-seed records
+PLOT_RUN ?= build/plots
+PLOT_CORNERS := tt,slow_cold,fast_hot
+datasheet-plots: all
+	rm -rf $(PLOT_RUN)
+	mkdir -p $(PLOT_RUN)
+	$(SIGNOFF) sim signoff/column.toml noise --corner $(PLOT_CORNERS) --out $(PLOT_RUN)/noise > $(PLOT_RUN)/noise.log 2>&1
+	$(SIGNOFF) sim signoff/column.toml delay --corner $(PLOT_CORNERS) --out $(PLOT_RUN)/delay > $(PLOT_RUN)/delay.log 2>&1
+	$(SIGNOFF) sim signoff/trim_dac.toml tail --corner $(PLOT_CORNERS) --samples 0 --out $(PLOT_RUN)/tail > $(PLOT_RUN)/tail.log 2>&1
+	$(SIGNOFF) sim signoff/column.toml linearity --corner tt --out $(PLOT_RUN)/linearity > $(PLOT_RUN)/linearity.log 2>&1
+	$(TCLSH) scripts/datasheet_plots.tcl $(PLOT_RUN) doc
 
 test-measure:
 	$(TCLSH) tests/suite.tcl tests/measure

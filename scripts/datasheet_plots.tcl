@@ -6,6 +6,9 @@
 # records in doc/. Every curve is written as OUTPUT/datasheet_NAME.png.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {plan linearity} {
+    source [file join $root measure $library.tcl]
+}
 set corners {tt slow_cold fast_hot}
 set colours {tt #1f77b4 slow_cold #2ca02c fast_hot #d62728}
 
@@ -187,6 +190,43 @@ proc tail_curve {runs data output} {
         "plot [join $commands {, }]"]
 }
 
+# Transfer, DNL and INL of the model at tt after calibration
+proc linearity_curves {runs data transfer_output dnl_output} {
+    set path [only_file [file join $runs linearity spec linearity tt sweep linearity_sweep.txt]]
+    set sweep [::measure::linearity::read_sweep $path]
+    set result [::measure::linearity::analyse $sweep]
+
+    # Thin the transfer to one level in eight, 1/4 LSB apart
+    set rows {}
+    set index 0
+    foreach sample $sweep {
+        if {$index % 8 == 0} {
+            lappend rows $sample
+        }
+        incr index
+    }
+    set copy [write_data [file join $data transfer_tt.txt] $rows]
+    plot $transfer_output [list \
+        "set xlabel 'pixel level (mV)'" \
+        "set ylabel 'code'" \
+        "set xrange \[450:1550\]" \
+        "set yrange \[-20:1043\]" \
+        "plot '$copy' using 1:2 with lines lw 2 lc rgb '#1f77b4' title 'tt, model, calibrated'"]
+
+    set rows {}
+    dict for {code value} [dict get $result dnl] {
+        lappend rows [list $code $value [dict get $result inl $code]]
+    }
+    set copy [write_data [file join $data dnl_tt.txt] $rows]
+    plot $dnl_output [list \
+        "set xlabel 'code'" \
+        "set ylabel 'LSB'" \
+        "set xrange \[0:1023\]" \
+        "set yrange \[-1:1\]" \
+        "set key bottom right" \
+        "plot '$copy' using 1:2 with impulses lc rgb '#1f77b4' title 'DNL', '$copy' using 1:3 with lines lw 2 lc rgb '#d62728' title 'INL'"]
+}
+
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh scripts/datasheet_plots.tcl RUNS OUTPUT"
     exit 2
@@ -198,3 +238,4 @@ boundary_curve $data [file join $output datasheet_boundary.png]
 noise_curve $runs $data [file join $output datasheet_noise.png]
 delay_curve $runs $data [file join $output datasheet_delay.png]
 tail_curve $runs $data [file join $output datasheet_trim_tail.png]
+linearity_curves $runs $data [file join $output datasheet_transfer.png] [file join $output datasheet_dnl.png]
