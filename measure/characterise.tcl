@@ -311,38 +311,17 @@ proc ::measure::characterise::pedestal_table {measured} {
 # fine_start fine_end where} list, where naming its plan line.
 proc ::measure::characterise::read_hold_plan {path} {
     variable steps
-    set lines [::measure::plan::lines $path]
-    lassign $lines line_number fields
-    set where "$path:$line_number"
-    if {[llength $fields] != 2 || [lindex $fields 0] ne "period"} {
-        error "$where: expected period and a time, got: $fields"
-    }
-    set period [::measure::plan::number $where [lindex $fields 1]]
-    if {$period <= 0} {
-        error "$where: period $period is not positive"
-    }
-    set holds {}
-    foreach {line_number fields} [lrange $lines 2 end] {
-        set where "$path:$line_number"
-        if {[llength $fields] != 5 || [lindex $fields 0] ne "hold"} {
-            error "$where: expected hold, step, level, fine start and fine end, got: $fields"
-        }
-        set step [::measure::plan::integer $where [lindex $fields 1]]
+    set plan [::measure::plan::holds $path]
+    foreach hold [dict get $plan holds] {
+        lassign $hold step - - - where
         if {$step < 0 || $step >= $steps} {
             error "$where: step $step is not one of 0 to [expr {$steps - 1}]"
         }
-        set level [::measure::plan::number $where [lindex $fields 2]]
-        set start [::measure::plan::number $where [lindex $fields 3]]
-        set end [::measure::plan::number $where [lindex $fields 4]]
-        if {$end <= $start} {
-            error "$where: fine window ends before it starts"
-        }
-        lappend holds [list $step $level $start $end $where]
     }
-    if {[llength $holds] == 0} {
+    if {[llength [dict get $plan holds]] == 0} {
         error "$path: no hold lines"
     }
-    return [dict create period $period holds $holds]
+    return $plan
 }
 
 # Residue at which the fine table gives a fine input, interpolated

@@ -9,33 +9,8 @@ namespace eval ::measure::trips {
 # Each hold is a {step level fine_start fine_end where} list, where naming
 # its plan line for messages.
 proc ::measure::trips::read_plan {path} {
-    set lines [::measure::plan::lines $path]
-    lassign $lines line_number fields
-    set where "$path:$line_number"
-    if {[llength $fields] != 2 || [lindex $fields 0] ne "period"} {
-        error "$where: expected period and a time, got: $fields"
-    }
-    set period [::measure::plan::number $where [lindex $fields 1]]
-    if {$period <= 0} {
-        error "$where: period $period is not positive"
-    }
-
-    # Read the holds
-    set holds {}
-    foreach {line_number fields} [lrange $lines 2 end] {
-        set where "$path:$line_number"
-        if {[llength $fields] != 5 || [lindex $fields 0] ne "hold"} {
-            error "$where: expected hold, step, level, fine start and fine end, got: $fields"
-        }
-        set step [::measure::plan::integer $where [lindex $fields 1]]
-        set level [::measure::plan::number $where [lindex $fields 2]]
-        set start [::measure::plan::number $where [lindex $fields 3]]
-        set end [::measure::plan::number $where [lindex $fields 4]]
-        if {$end <= $start} {
-            error "$where: fine window ends before it starts"
-        }
-        lappend holds [list $step $level $start $end $where]
-    }
+    set plan [::measure::plan::holds $path]
+    set holds [dict get $plan holds]
 
     # Check the pairs
     if {[llength $holds] == 0 || [llength $holds] % 2 != 0} {
@@ -50,7 +25,7 @@ proc ::measure::trips::read_plan {path} {
             error "$where: level [lindex $upper 1] differs from its pair's [lindex $lower 1]"
         }
     }
-    return [dict create period $period holds $holds]
+    return $plan
 }
 
 # First crossing inside a window, interpolated between samples
