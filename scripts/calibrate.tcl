@@ -4,7 +4,7 @@
 #            --noise on|off --run FOLDER [--pairs N] [--below MV] [--below-mid MV]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {plan wrdata trips} {
+foreach library {post plan wrdata trips} {
     source [file join $root measure $library.tcl]
 }
 
@@ -78,23 +78,6 @@ proc ::calibrate::options {arguments} {
     return $options
 }
 
-# Run a command in the run folder, returning its output
-proc ::calibrate::run_tool {folder arguments} {
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec {*}$arguments 2>@1]
-    } trap CHILDSTATUS {output} {
-        error "[file tail [lindex $arguments 0]] failed:\n$output"
-    } finally {
-        cd $here
-    }
-    if {[regexp -line {^(FATAL|FAIL|ERROR).*$} $output line]} {
-        error "[file tail [lindex $arguments 0]] reported: $line"
-    }
-    return $output
-}
-
 # Compile both benches into the run folder
 proc ::calibrate::compile {options} {
     variable iverilog
@@ -103,11 +86,11 @@ proc ::calibrate::compile {options} {
     set model [file join $::root model]
     set sources [list [file join $model column_fixture.sv] [file join $model column_model.sv] \
                      [file join $model column_sources.sv]]
-    run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model \
+    ::measure::post::run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model \
         -P calibration_bench.PAIRS=[dict get $options pairs] -o calibration.vvp \
         [file join $model calibration_bench.sv] {*}$sources \
         [file join $::root rtl column_controller.sv]]
-    run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model -o boundary.vvp \
+    ::measure::post::run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model -o boundary.vvp \
         [file join $model boundary_bench.sv] {*}$sources]
 }
 
@@ -116,7 +99,7 @@ proc ::calibrate::search {options} {
     variable vvp
     set noise [expr {[dict get $options noise] eq "on"}]
     set started [clock milliseconds]
-    set output [run_tool [dict get $options run] [list $vvp -n calibration.vvp \
+    set output [::measure::post::run_tool [dict get $options run] [list $vvp -n calibration.vvp \
         +parameters=[dict get $options parameters] +level_mv=[dict get $options level] \
         +seed=[dict get $options seed] +noise=$noise +trim_in=$::calibrate::mid_trim]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -158,7 +141,7 @@ proc ::calibrate::search {options} {
 proc ::calibrate::boundary {options trim below_mv} {
     variable vvp
     set run [dict get $options run]
-    run_tool $run [list $vvp -n boundary.vvp +parameters=[dict get $options parameters] \
+    ::measure::post::run_tool $run [list $vvp -n boundary.vvp +parameters=[dict get $options parameters] \
         +trim=$trim +below_mv=$below_mv +noise=0]
     set plan [::measure::trips::read_plan [file join $run boundary_plan.txt]]
     set columns [::measure::wrdata::read_columns [file join $run boundary_trips.txt] {time comp}]

@@ -54,26 +54,12 @@ proc ::controller_bench::progress {message} {
     flush stdout
 }
 
-# Run a tool in the run folder, returning its output
-proc ::controller_bench::run_tool {folder arguments} {
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec {*}$arguments 2>@1]
-    } trap CHILDSTATUS {output} {
-        error "[file tail [lindex $arguments 0]] failed:\n$output"
-    } finally {
-        cd $here
-    }
-    return $output
-}
-
 # Compile a bench with the model and the controller
 proc ::controller_bench::compile {folder bench image pairs} {
     variable iverilog
     variable ::root
     set model [file join $::root model]
-    run_tool $folder [list $iverilog -g2012 -Wall -Wno-timescale -I $model \
+    ::measure::post::run_tool $folder [list $iverilog -g2012 -Wall -Wno-timescale -I $model \
         -P $bench.PAIRS=$pairs -o $image [file join $model $bench.sv] \
         [file join $model column_fixture.sv] [file join $model column_model.sv] \
         [file join $model column_sources.sv] [file join $::root rtl column_controller.sv]]
@@ -103,8 +89,8 @@ proc ::controller_bench::main {} {
     set checks 0
     foreach {name pairs column arguments} $cases {
         set arguments [string map [list BEST [dict get $best $column]] $arguments]
-        set output [run_tool $folder [list $vvp -n controller_bench_$pairs.vvp \
-            +parameters=column_$column.txt +noise=0 {*}$arguments]]
+        set output [::measure::post::run_tool $folder [list $vvp -n controller_bench_$pairs.vvp \
+            +parameters=column_$column.txt +noise=0 {*}$arguments] 0]
         write_log [file join $folder $name.log] $output
         set counts [::measure::logic::case_counts $name $output]
         foreach line [split $output \n] {
@@ -119,7 +105,7 @@ proc ::controller_bench::main {} {
     }
 
     # Reset the controller from every kind of state
-    set output [run_tool $folder [list $vvp -n reset_bench.vvp +parameters=column_centre.txt +noise=0]]
+    set output [::measure::post::run_tool $folder [list $vvp -n reset_bench.vvp +parameters=column_centre.txt +noise=0] 0]
     write_log [file join $folder reset.log] $output
     set reset [::measure::logic::reset_counts reset $output]
     foreach line [split $output \n] {

@@ -15,23 +15,6 @@ namespace eval ::linearity {
     variable step_mv 0.03125
 }
 
-# Run a tool in a folder, failing on its exit status or a fatal line
-proc ::linearity::run_tool {folder arguments} {
-    set here [pwd]
-    cd $folder
-    try {
-        set output [exec {*}$arguments 2>@1]
-    } trap CHILDSTATUS {output} {
-        error "[file tail [lindex $arguments 0]] failed:\n$output"
-    } finally {
-        cd $here
-    }
-    if {[regexp -line {^(FATAL|FAIL|ERROR).*$} $output line]} {
-        error "[file tail [lindex $arguments 0]] reported: $line"
-    }
-    return $output
-}
-
 # Convert every level of the sweep on the model without noise
 proc ::linearity::sweep {folder parameters code} {
     global root
@@ -44,13 +27,13 @@ proc ::linearity::sweep {folder parameters code} {
     file mkdir $run
     set model [file join $root model]
     ::calibration::progress "compiling the linearity bench in [file tail $run]"
-    run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model -o linearity.vvp \
+    ::measure::post::run_tool $run [list $iverilog -g2012 -Wall -Wno-timescale -I $model -o linearity.vvp \
         [file join $model linearity_bench.sv] [file join $model column_fixture.sv] \
         [file join $model column_model.sv] [file join $model column_sources.sv] \
         [file join $root rtl column_controller.sv]]
     ::calibration::progress [format "converting %.1f to %.1f mV in %.5f mV steps at trim code %d" \
                                  $from_mv $to_mv $step_mv $code]
-    run_tool $run [list $vvp -n linearity.vvp +parameters=$parameters +trim=$code +noise=0 \
+    ::measure::post::run_tool $run [list $vvp -n linearity.vvp +parameters=$parameters +trim=$code +noise=0 \
         +from_mv=$from_mv +to_mv=$to_mv +step_mv=$step_mv]
     return [::measure::linearity::read_sweep [file join $run linearity_sweep.txt]]
 }
