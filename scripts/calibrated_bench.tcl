@@ -7,43 +7,6 @@
 source [file join [file dirname [file normalize [info script]]] calibration_support.tcl]
 set ::calibration::script calibrated_bench
 
-# Parameters that the run's header sets
-proc header_parameters {} {
-    set channel [open [::calibration::setting SIGNOFF_HEADER] r]
-    set names {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
-            lappend names [string tolower $name]
-        }
-    }
-    close $channel
-    return $names
-}
-
-# Deck text after its title line, with $ROOT in place
-# A parameter that the header sets, such as a level given with --at, drops
-# the deck's own default for it, as signoff does for a plain deck.
-proc deck_body {path} {
-    global root
-    if {![file isfile $path]} {
-        error "$path not found"
-    }
-    set channel [open $path r]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set given [header_parameters]
-    set kept {}
-    foreach line $lines {
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]
-            && [string tolower $name] in $given} {
-            lappend kept "* $line (set by the run's header)"
-            continue
-        }
-        lappend kept $line
-    }
-    return [string map [list {$ROOT} $root] [join $kept \n]]
-}
-
 ::measure::post::main calibrated_bench {
     if {[llength $argv] != 2} {
         error "usage: calibrated_bench.tcl DECK POST"
@@ -62,7 +25,7 @@ proc deck_body {path} {
     set code [dict get $search code]
 
     # Run the bench at the found code, and pass on the figures it prints
-    set body ".param trim_code=$code\n[deck_body $deck]"
+    set body ".param trim_code=$code\n[::calibration::deck_body $deck]"
     ::calibration::run_deck $folder "[file tail $deck] at trim code $code" $body
     set channel [open [file join $folder run.log] r]
     foreach line [split [read $channel] \n] {

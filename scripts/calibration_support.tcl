@@ -42,6 +42,43 @@ proc ::calibration::seed {} {
     return 0
 }
 
+# Parameters that the run's header sets
+proc ::calibration::header_parameters {} {
+    set channel [open [setting SIGNOFF_HEADER] r]
+    set names {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    close $channel
+    return $names
+}
+
+# Deck text after its title line, with $ROOT in place
+# A parameter that the header sets, such as a level given with --at, drops
+# the deck's own default for it, as signoff does for a plain deck.
+proc ::calibration::deck_body {path} {
+    global root
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set channel [open $path r]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set given [header_parameters]
+    set kept {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]
+            && [string tolower $name] in $given} {
+            lappend kept "* $line (set by the run's header)"
+            continue
+        }
+        lappend kept $line
+    }
+    return [string map [list {$ROOT} $root] [join $kept \n]]
+}
+
 # Write ngspice's start-up file for a run folder
 proc ::calibration::write_spiceinit {folder} {
     global root

@@ -33,39 +33,6 @@ proc ::cosim::bits {name count {separator _}} {
     return $nodes
 }
 
-# Parameters that the run's header sets
-proc ::cosim::header_parameters {} {
-    set channel [open [::calibration::setting SIGNOFF_HEADER] r]
-    set names {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
-            lappend names [string tolower $name]
-        }
-    }
-    close $channel
-    return $names
-}
-
-# Deck text after its title line, with $ROOT in place and the header's
-# parameters in place of the deck's own
-proc ::cosim::deck_body {path} {
-    global root
-    set channel [open [file join $root $path] r]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set given [header_parameters]
-    set kept {}
-    foreach line $lines {
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]
-            && [string tolower $name] in $given} {
-            lappend kept "* $line (set by the run's header)"
-            continue
-        }
-        lappend kept $line
-    }
-    return [string map [list {$ROOT} $root] [join $kept \n]]
-}
-
 # Run the search on the model, returning its found code, flag and passes
 proc ::cosim::model_search {folder parameters pairs noise} {
     global root
@@ -145,7 +112,7 @@ proc ::cosim::main {} {
     # Calibrate the transistor column from a cold start
     set body ".param level=[format %.6f [expr {$::calibration::calibration_level_mv / 1000.0}]]\n"
     append body ".param pairs=$pairs\n"
-    append body [deck_body $deck]
+    append body [::calibration::deck_body $deck]
     set started [child_seconds]
     ::calibration::run_deck $folder "cold-start calibration, $pairs pairs a pass" $body
     set cpu [expr {[child_seconds] - $started}]
