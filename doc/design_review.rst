@@ -304,11 +304,29 @@ it. Where a fix is not complete, the finding is listed in ``signoff/pending``.
      - comp reaches the code and the pass sum through the adders within one edge, so a comp
        edge inside the setup window could split their bits.
      - minor
-     - Not fixed. comp already feeds hold_l and the fine count directly, and the
-       controller's flow, with comp constrained as an input, is not built yet.
-     - Pending (``flow``).
+     - Not fixed. The last fine sample is taken from comp at the edge that also stores the
+       code, and the count there can only be 63 or 64, so only code[0] follows comp. The CDS,
+       the pass sum and the search's end-of-pass registers follow it through adders, and on
+       the routed layout at the slow corner their deadlines spread over about 0.65, 2.2 and
+       4.3 ns. It matters only for a conversion that trips in its last fine cycle. Computing
+       both results and letting comp select between them last would narrow the windows
+       without a change of the cycle timing.
+     - The flow bench's timing lines, which print each group's spread (listed in
+       ``signoff/pending``, ``controller_last_sample``).
    * - T7
      - The code offset's comment still gave half a cycle of sampling.
      - minor
      - The comment gives 0.8 of a cycle.
      - Reading the controller.
+   * - T8
+     - The routed controller showed comp reaching hold_l and the five coarse_step bits, and
+       the seven fine_count bits, at one edge through logic of different delays. At the slow
+       corner their deadlines spread over 0.076 and 0.057 ns, so one comp edge could raise
+       hold_l while coarse_step kept its old value (up to 16 steps of error), or store a fine
+       count with mixed bits.
+     - major
+     - hold_l alone samples the coarse decision and a trip flag alone the fine one.
+       coarse_step and fine_count load the cycle until their flag is set and never see comp.
+       Every output is the same cycle for cycle.
+     - The controller bench and reset test, the model tests, and the flow bench, whose
+       timing script fails unless each decision is sampled by one register.

@@ -282,6 +282,38 @@ message).
 grew to 33 bits, and ngspice's vlnggen glue lost bit 32, which carried cds[9]. The wrapper's
 output is back to 28 bits, and cal_busy, cal_error and dither stay inside it.
 
+## Controller flow
+
+Figures from runs of the `flow` bench on 2026-12-21, on the controller of commit 2418509.
+
+**trim_in to trim late by 10.9 ns.** Every output was first due 3 ns after the edge, while
+trim_in may change up to 13 ns after it and reaches trim through a multiplexer alone. Only
+hold_l, which must open the sampler before the staircase moves, keeps the 3 ns; the other
+outputs are due 20 ns after the edge.
+
+**comp paths late by 0.11 ns at a 20 ns input delay.** The path from comp through the pass
+sum, its distance from the target and the choice of code into found takes 5.3 ns at the slow
+corner, and repair could not close it. A lower target period for ABC gave the same netlist.
+comp is now timed as settled 18 ns after the edge, a budget for its paths (design review, T6).
+
+**Routing four times slower on the platform's tracks.** The platform's routing tracks miss the
+cells' 0.48 x 0.42 um grid, so pin access took 132 s and detailed routing 449 s over 21
+iterations. On tracks on that grid, with 30% of each layer's capacity reserved in global
+routing, they take 15 s and about 120 s.
+
+**Disconnected flag taken for opens.** After extraction OpenROAD marked 1,018 of 1,580 nets as
+disconnected on a layout without opens. The flow bench traces each net's pins and wire shapes
+itself. On a copy with one net's wire deleted and one buffer moved by 0.96 um it found exactly
+the three broken nets.
+
+**One comp edge split between registers.** comp reached hold_l and the five coarse_step bits
+at one edge through logic of different delays, and likewise the seven fine_count bits. On the
+routed layout at the slow corner their deadlines spread over 0.076 and 0.057 ns, so a comp edge
+inside that window could raise hold_l while coarse_step kept its old value, or store a fine
+count with mixed bits. hold_l alone now samples the coarse decision and a trip flag alone the
+fine one, and coarse_step and fine_count load the cycle until their flag is set. The outputs
+are unchanged cycle for cycle (controller bench and model tests).
+
 ## Column
 
 **Late coarse decision with a large pedestal.** The first assembled column converted 0.970 V
@@ -324,6 +356,32 @@ the rising trip.
 
 **Separate operating points were slow.** Each `op` took about 0.8 s. The fine table comes from
 one nested dc sweep with a servo on out1, 64 s for 64 codes and 9 residues at tt.
+
+**One hold a step does not give the held level as the comparator sees it.** A first cut of the
+linearity bench held every step once, with the pixel 8 mV below it, and took the coarse gain at
+every step from a static servo sweep at 8 and 40 mV of residue. At tt the model then read the
+mid-code boundary pairs at steps 1, 14 and 29 0.156, 0.071 and 0.075 LSB above the
+transistors' own pairs. The held level at the trip moves with the residue: with the pixel
+40 mV below a step it sat 0.07 to 0.17 mV lower than with 8 mV, most at step 2. A static sweep
+does not see this, and one residue cannot tell it from an offset. Each step is now held twice,
+and the line through the two residues gives its held level and gain. The model then predicted
+the boundary bench's calibrated holds at code 34 within 0.02 LSB (-0.163, +0.065 and +0.038 LSB
+against -0.183, +0.065 and +0.038 on transistors), where the boundary bench's own six-hold
+model gave -0.027, +0.064 and +0.008 (linearity and boundary benches, nominal, tt, working tree
+on commit 34d69f4).
+
+**The first conversion after the operating point.** The linearity deck's first conversion
+starts from the operating point with the sampler's drive rail at rest. Under the planted fault
+`rail_boost_cascode_off`, step 0's hold there read a normal held level while its second hold
+read 2.1 mV high, so the step's line took a gain of 0.920. A lead conversion that is not read
+now comes first.
+
+**Coarse pair's well on VDDA, tried as the model fault.** Tying both coarse devices' wells to
+VDDA lowered the pair's gm spread over 0.5 to 1.5 V from 1.08% to 0.31% (comparator_gm bench,
+schematic, tt), and the linearity bench read 0.094 LSB of DNL against 0.219 LSB without it. The
+body effect's change of gm with the held level runs against the change from the pair's
+source-drain voltage, so this slip makes the column more linear, and it cannot serve as a
+fault of the dnl row. The planted fault is the rail-boost cascode's gate on vss instead.
 
 ## Benches
 
