@@ -31,38 +31,45 @@ is logic on VDDL, 1.08 to 1.32 V. The junction range is -40 to 85 C.
 
 The figures below come from one run of `.ci/run` (which runs `make test`, and with it
 `signoff run` on `signoff/comparator.toml`, `signoff/trim_dac.toml` and
-`signoff/column.toml`) on a clean clone of commit `11e01af`, on 2026-12-21, with an empty home
+`signoff/column.toml`) on a clean clone of commit `0ec8c10`, on 2026-12-21, with an empty home
 folder. The column's benches simulate the comparator from its extracted layout, the trim DAC
-from its merged extraction (see Layout), and the other blocks from their schematics (hand-written SPICE of kit devices, with junction areas and the
-estimated loads of the routes between blocks); "extracted" below marks a figure that comes
-from the drawn comparator in this way. The trim DAC's and the comparator's own rows are on
-their extracted layouts alone. Every transistor bench that the specification judges after
-calibration (column, seam, boundary) first characterises the column's own devices at its
-corner and seed, runs the trim search on the model, and then converts on transistors at the
-code found. The worst value over the corners (tt, slow_cold, fast_hot) is given unless a row
-names one corner, and the boundary rows cover the five seeds of the mismatch set at each
-corner. "Own" rows are the project's own limits, not the specification's.
+from its merged extraction (see Layout), and the other blocks from their schematics
+(hand-written SPICE of kit devices, with junction areas and the estimated loads of the routes
+between blocks). "Extracted" below marks a figure that comes from the drawn comparator and trim
+DAC in this way, and signoff reports such a figure as "on the schematic" because some blocks
+are not drawn. The trim DAC's and the comparator's own rows are on their extracted layouts
+alone. Every transistor bench that the specification judges after calibration (column, seam,
+boundary) first characterises the column's own devices at its corner and seed, runs the trim
+search on the model, and then converts on transistors at the code found. The worst value over
+the corners (tt, slow_cold, fast_hot) is given unless a row names one corner, and the boundary
+rows cover the five seeds of the mismatch set at each corner. "Own" rows are the project's own
+limits, not the specification's.
 
 | Row | Limit | Result | Where | View | Status |
 |---|---|---|---|---|---|
 | Digital-CDS code error, typical (`conversion_typical`) | 4 LSB | 0.375 LSB | tt | extracted | met, at the calibrated code |
 | Digital-CDS code error, every corner (`conversion`) | 8 LSB | 0.875 LSB | fast_hot | extracted | met |
 | Midscale against the 5% to 95% line, typical | 1.5 LSB | 0.125 LSB | tt | extracted | met |
-| Midscale, every corner | 3 LSB | 0.125 LSB | tt, slow_cold | extracted | met |
+| Midscale, every corner | 3 LSB | 0.125 LSB | tt | extracted | met |
 | Boundary step error after calibration (`boundary_error`) | 0.5 LSB | 0.436 LSB | fast_hot, seed 2 | extracted | met at every corner and seed |
 | Boundary step error before trim (`boundary_untrimmed`, reported) | 0.5 LSB, stretch | 0.586 LSB | tt, seed 2 | extracted | reported, gates nothing |
-| Model against transistors (`model_agreement`) | 0.25 LSB | 0.197 LSB | fast_hot, seed 1 | model and extracted | met, on holds the model was not fitted on (see Model) |
+| Model against transistors (`model_agreement`) | 0.25 LSB | 0.197 LSB | fast_hot, seed 1 | model and extracted | met at the calibrated and the mid code (see Model) |
 | Comparator input noise, 1 kHz to 1 GHz | 250 uV rms | 121.6 uV rms | slow_cold, 85 C | extracted | met (an estimate from .noise) |
 | Comparator noise, stretch | 150 uV rms | 121.6 uV rms | slow_cold, 85 C | extracted | met |
 | Comparator delay at the fine slope | 60 ns | 43.9 ns | fast_hot, 85 C | extracted | met |
 | Analog column power, typical | 270 uW | 266.5 uW | tt, at the calibrated code | extracted | met |
-| DNL on the model | 0.8 LSB | not measured | | model | open: no linearity bench yet |
+| DNL over all codes after calibration (`dnl`) | 0.8 LSB | 0.281 LSB | fast_hot (0.219 tt, 0.188 slow_cold) | model, from the extracted column's characterisation | met, no missing code |
+| Controller bench failures (`controller_bench`) | 0 | 0 of 10,247 checks | Icarus, no corner | controller RTL and model | met |
+| Controller output bits unknown after reset (`controller_reset`) | 0 | 0 | Icarus, no corner | controller RTL | met |
+| Routed controller's worst setup slack, 5% derate (`flow_setup`) | 0 ns at least | 0.492 ns | slow (2.296 ns at fast) | routed layout, extracted | met |
+| Routed controller's worst hold slack, 5% derate (`flow_hold`) | 0 ns at least | 0.112 ns | fast (0.367 ns at slow) | routed layout, extracted | met |
+| Controller routing violations (`flow_routing`) | 0 | 0 | | routed layout | met |
 | Gate-oxide voltage of any sg13_hv device (own) | 3.3 V | 2.61 V | fast_hot | extracted | met |
 | Code step across the step 14 decision (own) | 1 LSB | 1 LSB | every corner | extracted | met |
 | Code reversals across the step 14 decision (own) | 0 | 0 | every corner | extracted | met |
 | Sampler pedestal at the comparator trip (own) | 2 mV | 0.578 mV | tt | extracted | met |
 | Sampler pedestal change over the range (own) | 0.1% | 0.055% | tt | extracted | met |
-| Sampler pedestal change over one step (own) | 0.03 LSB | 0.040 LSB | fast_hot | extracted | missed, at steps 14/15 and 30/31 |
+| Sampler pedestal change over one step (own) | 0.03 LSB | 0.040 LSB | fast_hot | extracted | missed, at steps 14/15 and 30/31, four recorded attempts |
 | Held level's drift over the fine phase (own) | 0.05 LSB | 0.029 LSB | fast_hot | extracted | met |
 | Sampler on resistance (own) | 10 kOhm | 7.75 kOhm | slow_cold | extracted | met |
 | Sampler gate-oxide voltage (own) | 2.5 V | 2.46 V | fast_hot | extracted | met |
@@ -74,8 +81,10 @@ corner. "Own" rows are the project's own limits, not the specification's.
 | Trim DAC tail steps that do not rise (own, `trim_monotonic` of the drawn DAC) | 0 | 0 | every corner and seed | extracted trim DAC alone | met |
 | DRC and LVS of the comparator and the trim DAC | clean, matched | clean, matched | | layout | met |
 
-The planted circuit fault was caught by `trim_monotonic` in the column, and the planted layout
-fault by LVS in the trim DAC's configuration.
+All four planted faults were caught: the first circuit fault by `trim_monotonic` in the column,
+the second (`rail_boost_cascode_off`, which moves the model's held-level table) by `dnl`, the
+layout fault by LVS in the trim DAC's configuration, and the logic fault by `controller_bench`.
+The datasheet, `doc/datasheet.md`, gives the same figures as a user guide with its curves.
 
 Per seed, the boundary bench gave the following (worst of steps 14, 1 and 29, in LSB, with
 the trim code found and the comparator's offset at its static trip):
@@ -92,33 +101,31 @@ the trim code found and the comparator's offset at its static trip):
 | fast_hot, at the mid code | 0.48 | 0.51 | 0.34 | 0.17 | 0.44 |
 | fast_hot, offset in mV | -2.35 | +10.75 | +5.85 | -0.35 | -1.05 |
 
-The seeds draw other mismatch than in earlier runs, because the merged trim DAC has fewer
-devices, so seed 2's comparator offset is now near +10.7 mV, close to the edge of the range that
-the calibration level serves, and it gives the worst calibrated figure. The model agreed with the
+Seed 2's comparator offset, near +10.7 mV, lies close to the edge of the range that the
+calibration level serves, and it gives the worst calibrated figure. The model agreed with the
 transistors within 0.15 to 0.20 LSB at every corner and seed on the calibrated holds, which it
-was not fitted on, and within 0.08 to 0.18 LSB on the fitted holds (`fit_agreement_lsb`). Every
-code found lies at least 27 codes from either end of the trim range.
-
-Step 1 is the worst step in 14 of the 15 runs (step 29 in the other). It carried the miss of the
-first calibrated run (up to 1.12 LSB), because at the hold at step 2 the pixel lies 46 mV below
-the held level and the coarse pixel device went into triode at 200 kOhm of bridge (see
-`doc/design_review.rst`, S1 and T1 to T7).
+was not fitted on (`calibrated_agreement_lsb`), and within 0.08 to 0.18 LSB on the fitted holds
+at the mid code (`fit_agreement_lsb`); `model_agreement` is the larger of the two. Every code
+found lies at least 27 codes from either end of the trim range. Step 1 is the worst step in 14
+of the 15 runs (step 29 in the other), because the coarse pair runs near triode at the bottom
+of the range (see `doc/design_review.rst`, S1 and T1 to T7).
 
 The sampler's step pedestal misses at steps 14/15 and 30/31 (0.032 to 0.040 LSB against 0.03),
-and the drawn comparator's gm changes by 0.8 to 1.5% over the range against 0.3%. The
-controller's self-checking bench, its reset test and its OpenROAD flow do not exist yet. Rows
-that are not met, and parts that are not built, are listed with their reasons in
-`signoff/pending`, which every CI run prints. The model's own tests (`make test-model`) list two
-misses at a comparator offset of -12 mV in `tests/model/misses.txt`.
+and the drawn comparator's gm changes by 0.8 to 1.5% over the range against 0.3%. Rows that are
+not met, and items that are not yet fixed, are listed with their reasons in `signoff/pending`,
+which every CI run prints. The model's own tests (`make test-model`) list two misses at a
+comparator offset of -12 mV in `tests/model/misses.txt`.
 
 ## Getting started
 
 The project needs these tools on the PATH: ngspice 45 with its XSPICE code models and the
-`vlnggen` script, Verilator, Icarus Verilog, Magic, Netgen, KLayout, tclsh 8.6 with tcllib,
-GNU make, and `signoff`, the sign-off command that judges every bench against the
+`vlnggen` script, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts (its flow folder in `FLOW_HOME`), tclsh 8.6 with tcllib, GNU make, and
+`signoff`, the sign-off command that judges every bench against the
 specification's limits and runs DRC, LVS and extraction on the drawn blocks. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list. The IHP SG13G2 kit must be in `$PDK_ROOT/ihp-sg13g2`.
+the pending list. The IHP SG13G2 kit must be in `$PDK_ROOT/ihp-sg13g2`. `make datasheet-plots`,
+outside CI, also needs gnuplot.
 
 Convert a pixel level on the transistor column at the typical corner and print its codes:
 
@@ -145,25 +152,14 @@ make test
 ```
 
 `.ci/run` installs the packages it needs and calls `make test`. The clean-clone run of the
-results above took 1000 s of wall time and 108 core-minutes of CPU (user and system) on an
-8-core machine, with an empty home folder and nothing else running, inside the project's aim of
-about 150 core-minutes. On a machine with 2 cores it would take about 55 minutes. The trim DAC's
-merged extraction (19 devices against the schematic's 79), 1 ns steps in the column and seam
-benches and bisections to 0.1 mV in the decision bench brought it down from 196 core-minutes on
-commit `5529484`. Each bench's share in core-minutes over all of its corners and seeds, summed
-from the start and end times of its decks in the same run (the searches on the model come on
-top):
-
-| Bench | Runs | CPU |
-|---|---|---|
-| boundary | 15 (3 corners x 5 seeds) | 49 |
-| column | 3 | 20 |
-| seam | 3 | 13 |
-| decision | 3 | 8 |
-| sampler | 3 | 5 |
-| delay | 6 (3 corners x 2 temperatures) | 2 |
-| trim | 3 | below 1 |
-| noise | 6 (3 corners x 2 temperatures) | below 1 |
+results above took 1054 s of wall time and 73.6 core-minutes of CPU (user and system, from
+`/usr/bin/time` around `.ci/run`, children included) on an 8-core machine with an empty home
+folder, while one other ngspice run (the co-simulated calibration below) used one core. That is
+inside the project's aim of about 150 core-minutes, and on a machine with 2 cores it would take
+about 40 minutes. The benches added with the linearity, controller and flow rows cost, measured
+alone: the linearity bench 3.5 to 3.9 core-minutes a corner (and as much again under its planted
+fault), the flow 3.1 core-minutes, and the controller bench about 5 s. The boundary bench's 15
+runs cost about 1 core-minute each.
 
 In the boundary bench the characterisation's fine table, a dc sweep of 320 points with a servo
 on out1, costs about as much as the forced conversions: Newton fails at most points and gmin
@@ -201,6 +197,17 @@ level serves (from -12.7 to +13.4 mV over these records), so that a forced resid
 fine range. Seed 16 at tt and fast_hot stopped because its mid-code holds' residue fell just
 below the fine table's grid, and the seven slow_cold seeds stopped where the operating point for
 .noise settled off the servo's target.
+`make cosim-calibration` calibrates the transistor column at tt from a cold start with the
+controller co-simulated through Verilator (`doc/cosim_calibration.md`). Its run on commit
+`2f6d04d` reached trim code 35, against 34 from the model's searches on the same column's
+characterisation, with 16 pairs and no noise and with 64 pairs and noise. Every pass tried the
+same codes and was judged alike, and the pass sums on transistors and on the model differed by
+at most one count (1/16 LSB). The last two passes tied on transistors, one count either side of
+the target, and a tie keeps the sixth pass's code. The transistor run took 36 minutes of CPU.
+
+`make datasheet-plots` runs the benches behind the datasheet's curves and draws them into `doc/`
+with gnuplot (`scripts/datasheet_plots.tcl`).
+
 `make noise-budget` repeats the search on the model over 40 seeds and prints its spread.
 
 ## How it works
@@ -275,6 +282,37 @@ group's threshold mismatch at its area, while its width and length mismatch is d
 the group. signoff matches this netlist with the schematic, and the DAC's own configuration
 signs off signoff's own extraction of its tail over every code.
 
+### Controller flow
+
+The controller goes through the stock OpenROAD-flow-scripts flow on sg13g2_stdcell with
+`flow/run.tcl`, which is also the `flow` bench of `signoff/column.toml`. Run it with `make flow`
+(it needs `FLOW_HOME` set to the flow folder of OpenROAD-flow-scripts). It synthesises
+`rtl/column_controller.sv` at the default 64 pairs, places, builds the clock tree and routes with
+`flow/config.mk`, repairing timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries together on one thread. Its output goes to `build/flow`. The script then times the
+routed layout at each corner in a session of its own, on parasitics that OpenRCX extracts with
+the kit's rules, traces every signal net from pin to pin for opens, and reads the router's final
+violation count. It prints `setup_slack_ns` and `hold_slack_ns` (the worst of both corners) and
+`route_violations` (router violations plus open nets). `flow/constraint.sdc` derates every cell
+and net delay by 5%, early and late.
+
+| Port | Constraint |
+|---|---|
+| clk | 25 ns, 200 ps edges, 0.2 ns setup and 0.05 ns hold uncertainty |
+| rst_n, start, sample_reset, cal, trim_in | change 0 to 13 ns after the rising edge |
+| comp | settled 18 ns after the rising edge, driven by sg13g2_inv_1 |
+| hold_l | due 3 ns after the rising edge, before the staircase moves |
+| other outputs | due 20 ns after the rising edge |
+| every output | 17 fF (15 fF of wire and the drive buffer's first inverter) |
+
+comp is asynchronous to the clock, so its 18 ns is a budget for the paths from comp, not a time
+that the comparator keeps (see `doc/design_review.rst`, T6). Each decision is sampled by one
+flip-flop (hold_l for the coarse one, a trip flag for the fine one), and the timing script
+fails if another register takes comp there (T8). In the `flow` run of 2026-12-21 on the
+controller of this change the routed block held 1,291 cells (127 flip-flops) in 18,198 um2 of
+cell area, on a 241 x 241 um die. A run takes about 3 minutes
+of one core. `make controller-picture` draws `doc/controller_layout.png` with KLayout.
+
 ### Controller ports
 
 | Port | Direction | Width | Function |
@@ -297,7 +335,9 @@ signs off signoff's own extraction of its tail over every code.
 
 In the benches, Verilator co-simulates the controller inside ngspice through d_cosim
 (`rtl/column_controller_cosim.v` gives it one input vector and one output vector). The output
-vector must stay within 32 bits, so cal_busy, cal_error and dither are not brought out there. Its
+vector must stay within 32 bits, so cal_busy, cal_error and dither are not brought out there. A
+second wrapper, `rtl/column_calibration_cosim.v`, leaves cds inside and brings out cal_busy,
+cal_error and dither, with 16 pairs a pass, for `make cosim-calibration`. Its
 outputs reach the analog blocks through the sg13_lv drive buffers, and the comparator
 reaches it from the down-shifter.
 
@@ -348,6 +388,7 @@ ramp reaches VREF - u(r, trim)). Its parameter file has one `NAME VALUE...` line
 | fine_delay_ns | comparator delay at the fine slope |
 | noise_uv, ktc_uv | comparator noise at each decision and kT/C at each hold, off with `+noise=0` |
 | pedestal_mv | 32 values, the held level at the fine trip minus V(k) |
+| coarse_gain | 32 values, optional: the coarse pair's gain at each step against the fine table's level, as the comparator sees it; 1 at every step when left out |
 | residue_mv | the residue grid of the fine table, ascending |
 | fine_mv | 64 lines, a trim code and the fine input below VREF at the static trip at each residue |
 
@@ -365,8 +406,19 @@ code, with the pixel 8 mV below each step, give the held level at the trip at ea
 step (the others are interpolated) and the fine delay against the static trip. The boundary
 bench compares the model with the transistors on other holds: at the calibrated code, with the
 pixel 14 mV below each step. That comparison is `agreement_lsb`, the figure of the
-model_agreement row. The same comparison on the fitted holds is printed as
-`fit_agreement_lsb` and shows the fit alone. Run the search on a parameter file with
+model_agreement row together with the same comparison on the fitted holds at the mid code.
+The two are also printed apart, as `calibrated_agreement_lsb` and `fit_agreement_lsb`.
+
+The linearity bench characterises every step (`benches/linearity_control.inc`). After a lead
+conversion that is not read, because it starts from the operating point with the sampler's
+drive rail at rest, it holds each step twice at the mid code in consecutive conversions: once
+with the pixel 8 mV below the step beneath, and once 8 mV below the step itself, so each step
+is seen at residues near 40 and 8 mV. A hold's trip time less the fine delay gives the fine
+input at the static trip, and the fine table gives the residue that the comparator sees. The
+line through a step's two residues gives its held level at the trip (`pedestal_mv`) and its
+`coarse_gain`, and the model uses both tables as they are, without interpolation. One hold a
+step is not enough, because the held level at the trip moves with the residue (0.07 to 0.17 mV
+over the fine range at tt), and a gain moves the trip in proportion to the residue. Run the search on a parameter file with
 
 ```
 tclsh scripts/calibrate.tcl --parameters FILE --level 964 --seed 1 --noise on --run /tmp/run
@@ -393,6 +445,10 @@ model's tests, and `make noise-budget` repeats the search over 40 fixed seeds.
 | convert | `benches/convert.sp` | one reset and one signal conversion, for `make convert` |
 | comparator_gm | `benches/comparator_gm.sp` | the drawn comparator alone, tails from bench sources: the coarse pair's gm at the trip at held levels of 0.5 to 1.5 V and its spread, `gm_spread_pct` (`signoff/comparator.toml`) |
 | tail | `benches/trim_dac_tail.sp` | the drawn trim DAC alone: its tail at every code, `nonrising_steps`, `smallest_step_na`, `range_ua` (`signoff/trim_dac.toml`) |
+| linearity | `scripts/linearity_bench.tcl`, `benches/linearity_control.inc`, `model/linearity_bench.sv` | characterisation of every step, the search on the model, then every code converted on the model at the code found, without noise, from 0.45 to 1.55 V in steps of 1/32 LSB: `dnl_lsb` (largest DNL magnitude between the end codes 0 and 1023, from the code transitions), `inl_lsb` (against the line through the first and last transitions), `missing_codes`, `trim_code` |
+| controller | `scripts/controller_bench.tcl`, `model/controller_bench.sv`, `model/reset_bench.sv` | the controller in Icarus around the model, on synthetic columns with known answers: failed checks of the self-checking bench, `failures`, and output bits unknown while reset is held or just after it, `unknown_outputs` |
+| flow | `flow/run.tcl` | the controller through the stock OpenROAD flow, timed on its extracted layout at the slow and fast corners: `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
+| cosim_calibration | `benches/cosim_calibration.sp`, `scripts/cosim_calibration.tcl` | a cold-start calibration of the transistor column at tt with the controller co-simulated (16 pairs a pass), against the model's searches on the same column's characterisation: `cosim_trim`, `model_trim_16`, `model_trim_64`; run by `make cosim-calibration`, outside CI |
 
 The column, seam and convert benches run through `scripts/calibrated_bench.tcl`: it
 characterises the column at the mid code with the middle pair of forced holds, runs the
@@ -408,13 +464,15 @@ The measurement code (`measure/`, `scripts/*_figures.tcl`) has its own tests in
 `tests/measure/`, on synthetic waveforms and codes with known answers, and the model and
 the search have theirs in `tests/model/`. `tests/suite.tcl` runs each suite.
 
-Two planted faults are patches that the sign-off applies to a copy of the project
+The planted faults are patches that the sign-off applies to a copy of the project
 (`tests/faults/`), and each must turn a passing check into a failing one:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `trim_msb_on_bit4` (circuit) | the upper half of the trim DAC's MSB group wired to the bit 4 switch, in the schematic and, as drawn to it, in the layout script | `trim_monotonic` in the column's configuration |
 | `trim_unit_in_wrong_group` (layout) | one MSB unit typed as a bit 4 unit in the layout's placement table | LVS in the trim DAC's configuration |
+| `rail_boost_cascode_off` (circuit) | the gate of the sampler's rail-boost cascode tied to vss instead of vmid, so the boost never fires and step 0 is held before the drive rail recovers | `dnl` in the column's configuration |
+| `coarse_phase_one_cycle_short` (logic) | the coarse phase written as `cycle < 31`, so a pixel above about 1.48 V is never held | `controller_bench` |
 
 `oxide_v` is the largest of |Vgs|, |Vgd| and |Vgb| of every sg13_hv device in the column
 over the whole CDS run. The kit rates sg13_hv gate oxide at 3.3 V and its models do not flag
@@ -434,5 +492,6 @@ sampler's devices to 2.5 V. The probes are generated from the netlists by
 | `measure/`, `scripts/` | measurement code, bench drivers and post scripts in Tcl, the probe generator, the table writers of the long sweeps, and the layout picture writer |
 | `signoff/` | the sign-off configurations (the column, and the drawn comparator and trim DAC), the locked limits and the pending list |
 | `sweeps/` | the configuration of the crossed corners, run by a make target outside CI |
+| `flow/` | the controller's OpenROAD flow: its configuration, constraints, driver and timing scripts |
 | `tests/` | the measurement and model tests, their hand-written and generated cases, and the planted faults in `tests/faults/` |
 | `doc/` | the design review findings, the design failures met, the records of the long sweeps, and the layout pictures (`make pictures`) |
