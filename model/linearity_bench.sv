@@ -3,39 +3,14 @@
 
 module linearity_bench;
 
+  parameter int PAIRS = 64;
+
   localparam real PERIOD_NS = 25.0;
   localparam real FIRST_NS = 200.0;
   localparam int CYCLES = 96;
   localparam int MOST_LEVELS = 200000;
 
-  logic       rst_n;
-  logic       start;
-  logic       sample_reset;
-  logic       cal;
-  logic       clk;
-  logic       comp;
-  logic [5:0] trim_in;
-  logic       hold_l;
-  logic       valid;
-  logic       cal_busy;
-  logic       cal_error;
-  logic [5:0] trim;
-  logic [3:0] dither;
-  logic [9:0] code;
-  logic [9:0] cds;
-  real        level_mv;
-  real        coarse_mv;
-
-  column_fixture #(.PERIOD_NS(PERIOD_NS), .FIRST_NS(FIRST_NS)) column (
-    .dither(dither), .level_mv(level_mv), .hold_l(hold_l), .trim(trim), .clk(clk),
-    .comp(comp), .coarse_mv(coarse_mv)
-  );
-
-  column_controller controller (
-    .clk(clk), .rst_n(rst_n), .start(start), .sample_reset(sample_reset), .cal(cal),
-    .comp(comp), .trim_in(trim_in), .hold_l(hold_l), .valid(valid), .cal_busy(cal_busy),
-    .cal_error(cal_error), .trim(trim), .dither(dither), .code(code), .cds(cds)
-  );
+  `include "controlled_column.svh"
 
   initial begin
     int    trim_value;
