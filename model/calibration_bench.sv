@@ -26,21 +26,13 @@ module calibration_bench;
   end
 
   // Search decisions rebuilt from the port figures
-  int pass;
-  int pair;
   int lower_count;
   int lower_step;
-  int span_sum;
-  bit overrun;
-  int expected_trial;
-  int decided;
-  int sixth_code;
-  int sixth_distance;
-  bit sixth_overrun;
-  int expected_found;
-  bit expected_error;
   int first_step;
+
   bit cal_busy_seen;
+
+  `include "search_rules.svh"
 
   function automatic void fail(input string message);
     failures++;
@@ -74,50 +66,11 @@ module calibration_bench;
           span_sum += fine_count - lower_count;
           pair++;
           if (pair == PAIRS)
-            end_pass();
+            judge_pass();
         end
       end
     end
   end
-
-  // Judge a pass as the controller must
-  task automatic end_pass();
-    bit long_span;
-    int distance;
-    int bit_value;
-    long_span = overrun || span_sum > TARGET;
-    distance = span_sum > TARGET ? span_sum - TARGET : TARGET - span_sum;
-    $display("pass %0d: trim %0d, step %0d, sum %0d, target %0d, overrun %0d, span %s", pass,
-             expected_trial, lower_step, span_sum, TARGET, overrun, long_span ? "long" : "short");
-    if (pass < 5) begin
-      bit_value = 32 >> pass;
-      if (long_span)
-        decided = expected_trial;
-      expected_trial = decided | (bit_value >> 1);
-    end else if (pass == 5) begin
-      if (long_span)
-        decided = expected_trial;
-      sixth_code = expected_trial;
-      sixth_distance = distance;
-      sixth_overrun = overrun;
-      if (long_span && expected_trial == 63) begin
-        expected_found = 63;
-        expected_error = overrun || distance > PAIRS / 2;
-      end else
-        expected_trial = long_span ? expected_trial + 1 : expected_trial - 1;
-    end else begin
-      if (overrun || (!sixth_overrun && sixth_distance <= distance))
-        expected_found = sixth_code;
-      else
-        expected_found = expected_trial;
-      if (expected_trial == 0 && !long_span && distance > PAIRS / 2)
-        expected_error = 1'b1;
-    end
-    pass++;
-    pair = 0;
-    span_sum = 0;
-    overrun = 1'b0;
-  endtask
 
   // Check every output for unknown bits
   task automatic check_known(input string when);
@@ -132,13 +85,7 @@ module calibration_bench;
     real cycles;
     conversions = 0;
     failures = 0;
-    pass = 0;
-    pair = 0;
-    span_sum = 0;
-    overrun = 1'b0;
-    expected_trial = 32;
-    decided = 0;
-    expected_found = -1;
+    search_start();
     cal_busy_seen = 1'b0;
     rst_n = 1'b0;
     start = 1'b0;
