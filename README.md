@@ -408,7 +408,9 @@ fine input at VREF, and a servo on out1 tabulates the fine input at the static t
 trim code at residues of -8 to +56 mV in 16 mV steps. .noise at the trip gives the trip noise,
 taken at out1 and so higher than the noise bench's figure at out2. Forced holds at the mid
 code, with the pixel 8 mV below each step, give the held level at the trip at each measured
-step (the others are interpolated) and the fine delay against the static trip. The boundary
+step and the fine delay against the static trip. The other steps are interpolated, which
+serves the boundary bench because it judges measured steps alone, and the linearity bench below
+measures all 32. The boundary
 bench compares the model with the transistors on other holds: at the calibrated code, with the
 pixel 14 mV below each step. That comparison is `agreement_lsb`, the figure of the
 model_agreement row together with the same comparison on the fitted holds at the mid code.
@@ -441,7 +443,7 @@ model's tests, and `make noise-budget` repeats the search over 40 fixed seeds.
 |---|---|---|
 | column | `benches/column.sp` | digital CDS at 5%, 50% and 95% of full scale, each point one reset and four signal conversions a quarter LSB apart: `cds_error_lsb`, `midscale_lsb`, `power_uw` (VDDA over the whole run), `oxide_v` |
 | seam | `benches/seam.sp` | 12 conversions half an LSB apart across the decision between holding step 14 and step 15: `max_step_lsb`, `reversals` |
-| boundary | `scripts/boundary_bench.tcl`, `benches/boundary_*.inc` | characterisation of the column's own devices for the model, the search on the model, then holds forced at k and k + 1 at steps 14, 1 and 29 at the mid code (pixel 8 mV below step k, the holds the model is fitted on) and at the found code (pixel 14 mV below), each as the comparator sees it (moved by its measured offset, in the model too), errors from interpolated trip times: `error_lsb`, `untrimmed_lsb`, `agreement_lsb` (found code), `fit_agreement_lsb` (mid code), `trim_code`, `offset_mv` |
+| boundary | `scripts/boundary_bench.tcl`, `benches/boundary_*.inc` | characterisation of the column's own devices for the model, the search on the model, then holds forced at k and k + 1 at steps 14, 1 and 29 at the mid code (pixel 8 mV below step k, the holds the model is fitted on) and at the found code (pixel 14 mV below), each as the comparator sees it (moved by its measured offset, in the model too), errors from interpolated trip times: `error_lsb`, `untrimmed_lsb`, `agreement_lsb` (the larger of `calibrated_agreement_lsb` at the found code and `fit_agreement_lsb` at the mid code), `trim_code`, `offset_mv` |
 | decision | `benches/decision.sp` | the coarse decision near step 14: overdrive needed at the sampling edge, the held level's kick, and the fine range left by a late decision: `overdrive_mv`, `kick_mv`, `fine_margin_mv` |
 | noise | `benches/noise.sp` | .noise on the comparator and CS stage at the trip point, referred to the input by the gain at 1 kHz: `input_uv` |
 | delay | `benches/delay.sp` | the fine ramp at 39.2 mV/us through 1 kOhm, from the static trip point to comp: `fine_ns` |
