@@ -155,6 +155,19 @@ proc ::calibration::report_pairs {label pairs} {
     }
 }
 
+# Static trips and fine table of a characterisation run
+# The fine table's later sweeps exist only where the first one missed.
+proc ::calibration::static_and_table {run} {
+    set static [::measure::characterise::read_static [file join $run static.txt]]
+    set tables [list [file join $run fine_table.txt]]
+    foreach name {fine_table_again.txt fine_table_reverse.txt} {
+        if {[file exists [file join $run $name]]} {
+            lappend tables [file join $run $name]
+        }
+    }
+    return [list $static [::measure::characterise::read_fine_tables $tables]]
+}
+
 # Characterise the column at the mid code and write the model's parameters
 # Returns a dict: static (the static trips), untrimmed (the forced pairs at
 # the mid code) and parameters (the parameter file's path).
@@ -164,14 +177,7 @@ proc ::calibration::characterise {folder conversions} {
     variable fit_below_mv
     set run [file join $folder characterise]
     boundary_deck $run $mid_code 1 $conversions $fit_below_mv
-    set static [::measure::characterise::read_static [file join $run static.txt]]
-    set tables [list [file join $run fine_table.txt]]
-    foreach name {fine_table_again.txt fine_table_reverse.txt} {
-        if {[file exists [file join $run $name]]} {
-            lappend tables [file join $run $name]
-        }
-    }
-    set table [::measure::characterise::read_fine_tables $tables]
+    lassign [static_and_table $run] static table
     lassign [forced_holds $run] plan columns
     set times [dict get $columns time]
     set comp [dict get $columns comp]
@@ -308,15 +314,7 @@ proc ::calibration::characterise_steps {folder} {
                         ".include [file join $root benches linearity_control.inc]"] \n]
     run_deck $run "linearity holds at trim code $mid_code" $body
 
-    # Read the static trips and the fine table
-    set static [::measure::characterise::read_static [file join $run static.txt]]
-    set tables [list [file join $run fine_table.txt]]
-    foreach name {fine_table_again.txt fine_table_reverse.txt} {
-        if {[file exists [file join $run $name]]} {
-            lappend tables [file join $run $name]
-        }
-    }
-    set table [::measure::characterise::read_fine_tables $tables]
+    lassign [static_and_table $run] static table
 
     # Read every hold at its trip
     set plan [::measure::characterise::read_hold_plan [file join $run plan.txt]]
