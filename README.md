@@ -81,10 +81,12 @@ limits, not the specification's.
 | Trim DAC tail steps that do not rise (own, `trim_monotonic` of the drawn DAC) | 0 | 0 | every corner and seed | extracted trim DAC alone | met |
 | DRC and LVS of the comparator and the trim DAC | clean, matched | clean, matched | | layout | met |
 
-The commits after that run change the documents and move code that the model's testbenches
-shared into two include files (`model/controlled_column.svh`, `model/search_rules.svh`).
-`make test-model` and the controller bench were run on them and gave the same results, and the
-linearity bench's sweep at tt gave the same codes, level for level.
+The commits after that run change the documents, move code that the model's testbenches
+shared into two include files (`model/controlled_column.svh`, `model/search_rules.svh`), and
+read a characterisation's static trips and fine table through one procedure. `make test-model`,
+`make test-measure` and the controller bench were run on them and gave the same results, and
+the linearity and convert benches at tt gave the same figures (dnl 0.2193 LSB, CDS 500 at
+trim code 34).
 
 All four planted faults were caught: the first circuit fault by `trim_monotonic` in the column,
 the second (`rail_boost_cascode_off`, which moves the model's held-level table) by `dnl`, the
